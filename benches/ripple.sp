@@ -1,0 +1,14 @@
+ripple and quiescent current at 8 V
+.include ../cells/sprig_top.spice
+.param vdd=1.8 vddio=3.3 code=8 vin0=0.8
+vvin vinsrc 0 {vin0}
+ven ensrc 0 {vdd}
+ren ensrc en 1k
+.include regulated.inc
+
+.control
+save v(vout) v(pen) v(clk) v(vinsrc) i(vdd) i(vddio)
+tran 0.5n 4.5u
+write ripple.raw v(vout) v(pen) v(clk) v(vinsrc) i(vdd) i(vddio)
+.endc
+.end

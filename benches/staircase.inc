@@ -1,0 +1,26 @@
+* regulation staircase at VOUT = 10 vin0, one cycle after the last PH1 pulse; the midpoints follow their taps in the operating point
+.func stage_step(vout) {(vout - 1.33*vddio + 2.20) / 10}
+.func node_odd(k, vout) {vddio - 0.04 - 0.08*(vddio - 3.3) + k*stage_step(vout)}
+.func node_even(k, vout) {node_odd(k - 1, vout) - 0.93 + 0.5*(vddio - 3.3)}
+.ic v(vout)={10*vin0}
+.ic v(xtop.xpump.n1)={node_odd(1, 10*vin0)} v(xtop.xpump.n2)={node_even(2, 10*vin0)}
+.ic v(xtop.xpump.n3)={node_odd(3, 10*vin0)} v(xtop.xpump.n4)={node_even(4, 10*vin0)}
+.ic v(xtop.xpump.n5)={node_odd(5, 10*vin0)} v(xtop.xpump.n6)={node_even(6, 10*vin0)}
+.ic v(xtop.xpump.n7)={node_odd(7, 10*vin0)} v(xtop.xpump.n8)={node_even(8, 10*vin0)}
+.ic v(xtop.xpump.n9)={node_odd(9, 10*vin0)} v(xtop.xpump.n10)={node_even(10, 10*vin0)}
+
+* the pump clocks idle, as the clock gate's level shifter has two operating points
+.ic v(xtop.ph1)=0 v(xtop.ph2)={vddio}
+
+* integrator at zero state, the comparators' latches low
+.ic v(xtop.xcore.sum)={vdd/2} v(xtop.xcore.mid)={vdd/2} v(xtop.xcore.vint)={vdd/2}
+.ic v(xtop.xcore.xdecide.q)=0 v(xtop.xcore.xdecide.qb)={vdd}
+.ic v(xtop.xcore.xhigh.q)=0 v(xtop.xcore.xhigh.qb)={vdd}
+.ic v(xtop.xcore.xlow.q)=0 v(xtop.xcore.xlow.qb)={vdd}
+
+* RUN already high, and the clock gate's latch holding PEN low
+.ic v(xtop.xphases.sync1)={vdd} v(xtop.xphases.sync2)={vdd} v(xtop.xgate.held)=0
+
+* the operating point of a running bias, which the start-up circuit alone does not make unique
+.nodeset v(xtop.xbias.enb)=0 v(xtop.xbias.su)=0 v(xtop.xbias.ok)={vdd} v(xtop.xbias.okb)=0 v(xtop.biasok)={vdd}
+.nodeset v(xtop.xbias.vbn)=0.6 v(xtop.xbias.vbp)={vdd-0.75} v(xtop.vcm)={vdd/2}

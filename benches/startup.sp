@@ -1,0 +1,37 @@
+start-up from supply ramps and EN at VIN = 0.7 V
+.include ../cells/sprig_top.spice
+.param vdd=1.8 vddio=3.3 code=8 vin=0.7
+
+* supplies ramp in 1 us, EN rises after them
+vdd vddsrc 0 pwl(0 0 1u {vdd})
+rdd vddsrc vdd 1
+vddio vddiosrc 0 pwl(0 0 0.2u 0 1.2u {vddio})
+rddio vddiosrc vddio 1
+vddp vddpsrc 0 pwl(0 0 0.2u 0 1.2u {vddio})
+rddp vddpsrc vddp 1
+ven ensrc 0 pwl(0 0 1.5u 0 1.501u {vdd})
+ren ensrc en 1k
+vvin vinsrc 0 {vin}
+rvin vinsrc vin 1k
+
+vclk clksrc 0 pulse(0 {vdd} 24.5n 1n 1n 24n 50n)
+rclk clksrc clk 50
+vtrim0 trim0src 0 {vdd*(code-2*floor(code/2))}
+vtrim1 trim1src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim2 trim2src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim3 trim3src 0 {vdd*(floor(code/8)-2*floor(code/16))}
+rtrim0 trim0src trim0 1k
+rtrim1 trim1src trim1 1k
+rtrim2 trim2src trim2 1k
+rtrim3 trim3src trim3 1k
+
+xtop vdd vddio vddp 0 vin vout clk en trim0 trim1 trim2 trim3 pen sprig_top
+cload vout 0 20p
+iload vout 0 10u
+
+.control
+save v(vout) v(pen) v(clk) v(vinsrc) v(en)
+tran 0.5n 20u uic
+write startup.raw v(vout) v(pen) v(clk) v(vinsrc) v(en)
+.endc
+.end

@@ -1,0 +1,89 @@
+.subckt sprig_comp VDD VSS INP INN CLK RUN OUT
+
+* strobe, held low while RUN is low
+xsg1 strobeb CLK RUN VDD VSS sprig_comp_nand2
+xsg2 strobe strobeb VDD VSS sprig_comp_inv
+
+* the inputs are sampled onto held copies, opened as CLK rises and closed only once the strobe
+* has fallen, so the regeneration kicks the copies and never MID, which has no driver.
+xtg track CLK strobe VDD VSS sprig_comp_nor2
+* minimum lvt switch
+xsp INP track heldp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn INN track heldn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 15 fF holds the common-mode kick near 60 mV, for a 2.3 ns decision at ss_cold
+xcp heldp VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+xcn heldn VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+
+* strongarm
+* tail and lvt pair at 1 um for speed at low dynamic charge
+xm0 tail strobe VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 discp heldp tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2 discn heldn tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum latch; the lvt pmos joins the regeneration early at 1.62 V
+xm3 outn outp discp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm4 outp outn discn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm5 outn outp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm6 outp outn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum reset devices
+xm7 outn strobe VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm8 outp strobe VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm9 discp strobe VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm10 discn strobe VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* set and reset are buffered, because a latch state that loads the regenerating nodes gives the
+* comparator hysteresis. RUN low holds reset.
+xl1 set outn VDD VDD VSS sprig_comp_buffer
+xl2 reset outp RUN VDD VSS sprig_comp_buffer
+xl3 q reset qb VDD VSS sprig_comp_nor2
+xl4 qb set q VDD VSS sprig_comp_nor2
+xl5 OUT qb VDD VSS sprig_comp_inv
+
+* wire loads
+Cw_strobeb strobeb VSS 0.5f
+Cw_strobe strobe VSS 1f
+Cw_track track VSS 0.5f
+Cw_heldp heldp VSS 0.3f
+Cw_heldn heldn VSS 0.3f
+Cw_tail tail VSS 0.5f
+Cw_discp discp VSS 0.3f
+Cw_discn discn VSS 0.3f
+Cw_outp outp VSS 0.5f
+Cw_outn outn VSS 0.5f
+Cw_set set VSS 0.3f
+Cw_reset reset VSS 0.3f
+Cw_q q VSS 0.5f
+Cw_qb qb VSS 0.5f
+.ends sprig_comp
+
+.subckt sprig_comp_inv Y A VDD VSS
+* minimum inverter
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends sprig_comp_inv
+
+.subckt sprig_comp_nand2 Y A B VDD VSS
+* stacked nmos widened to drive the strobe inverter
+xn1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xn2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+Cw_n1 n1 VSS 0.1f
+.ends sprig_comp_nand2
+
+.subckt sprig_comp_nor2 Y A B VDD VSS
+* stacked pmos widened
+xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1 Y A p1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 p1 B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw_p1 p1 VSS 0.1f
+.ends sprig_comp_nor2
+
+.subckt sprig_comp_buffer Y A B VDD VSS
+* minimum nand, a light and equal load on both latch outputs
+xn1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cw_n1 n1 VSS 0.1f
+.ends sprig_comp_buffer

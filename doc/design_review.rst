@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and each fault below was shown by a
+worked case. The table keeps the case, its severity, what was changed and the test or run that covers it. A row
+whose part is not built yet names the entry of ``signoff/pending`` that stands for it.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At VIN = 0.9 V the compensation divider's top MIM capacitor carries 8.1 V against its 5.0 V rating.
+     - blocker
+     - The top capacitor is two MIM units in series, their middle tied to the string node at 0.55 VOUT
+       (``sprig_divider``, about 4.05 V each at 9 V).
+     - ``stress`` row: its device list holds every MIM of the divider.
+   * - R2
+     - A full-scale step winds the integral state to the OTA's clamp, and the pump then runs 7 to 13 packets past
+       the target, so the top pump node passes 10.5 V.
+     - blocker
+     - Two clocked comparators in ``sprig_core`` compare the Ci/Cz node (VCM + u_i) with VCM +/- 50 mV on every
+       decision, and ``sprig_scint`` shorts Ci in the phase 1 that follows, so the integral state is reset as soon
+       as it leaves +/-50 mV.
+     - ``stress`` row (0.5 to 0.9 V step from a settled 5 V); the block bench ``scint`` shows the reset. The model's
+       peak VOUT comes with the model (``model`` in ``signoff/pending``).
+   * - R3
+     - EN rising (or a supply ramp) lets the comparator and clock gate run while the bias starts, so the pump climbs
+       on an invalid VFB.
+     - major
+     - PEN is held low and the integrator reset (RUN low) until EN has passed two flip-flops and BIASOK is high
+       (``sprig_phases``); BIASOK rises about 1 us after the bias current settles.
+     - ``stress`` row (EN low for 1 us at VIN = 0.9 V); ``startup`` bench with ramped supplies.
+   * - R4
+     - A bench started from ``.ic`` on VOUT alone spends over 1 us filling the pump chain, so re-enable and trim
+       means are wrong.
+     - major
+     - Every bench but ``startup`` starts every pump stage node and stacked midpoint on the regulation staircase
+       (``benches/staircase.inc``), and its measurement fails a run that was not settled before its event.
+     - ``tests/test_measure.py`` and ``tests/test_post.py`` (unsettled waveforms must fail); every transient bench.
+   * - R5
+     - In phase 1 the OTA's feedback factor is about 0.98 against 0.22 in phase 2, so one ac run can't show both
+       the bandwidth and the margin.
+     - major
+     - The ``ota`` bench builds both feedback networks.
+     - ``ota_pm_phase1`` and ``ota_pm_phase2``.
+   * - R6
+     - The program-step settling time moves by a whole regulation cycle with the phase of the limit cycle.
+     - major
+     - The step is applied at four instants a quarter of the measured regulation period apart; the worst is
+       reported.
+     - ``program_step``; ``tests/test_post.py`` checks the worst in both orders.
+   * - R7
+     - At the planned CPU cost the whole-circuit benches alone take about 130 core-minutes.
+     - major
+     - Trim is one 27 C run and three checks a sample; CI prints each run's CPU time.
+     - ``python3 -m sprig.cputime`` in ``.ci/run``; figures in ``doc/design_notes.md``.
+   * - R8
+     - Eight pump stages leave no capacitor value that meets both the slow-corner current floor and the fast-corner
+       packet ceiling.
+     - major
+     - Ten stages of about 1 pF, a packet ceiling of 145 mV and a 2.5 uA divider budget.
+     - Block bench ``pump`` at ss_cold and ff_hot (recorded in ``doc/design_notes.md``); ``ripple`` and
+       ``function`` rows.
+   * - R9
+     - After a downward step READY stays high while VOUT is up to 4 V above its target.
+     - major
+     - READY falls as soon as a frame's count exceeds DMAX or EN falls, and rises after two frames with 1 to DMAX
+       enabled cycles.
+     - Not built: ``ready`` in ``signoff/pending``.
+   * - R10
+     - VIN above about 0.92 V, or an open divider, drives the top node past 10.5 V, and nothing on the die can
+       stop it without a voltage reference.
+     - major
+     - None in the circuit. The datasheet states an absolute maximum VIN of 0.92 V and an open divider as
+       unprotected.
+     - Not built: ``datasheet`` and the recorded 0.92 V stress run in ``signoff/pending``.
+   * - R11
+     - The stretch rows (+/-50 mV set point, 150 mV ripple) are not closed by the budgets.
+     - minor
+     - Trim step of 0.4 %; both stretch rows stay printed.
+     - ``setpoint_*_stretch`` and ``ripple_stretch``, printed by every ``signoff run``.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The stacked pump capacitors' midpoints had no DC path, so leakage could move one until a unit passed 5.0 V,
+       while a bench that starts each midpoint at its ideal level by ``.ic`` would report an equal split.
+     - major
+     - Every midpoint has a pseudo-resistor (two back-to-back g5v0d10v5 diodes) to the pump node of the same phase
+       whose level is nearest its own. The regulated benches give the midpoints no ``.ic``, so the operating point
+       puts each one where that path and the models' leakage hold it.
+     - ``stress`` row (every MIM unit of the pump).
+   * - S2
+     - After VIN steps from 0.9 to 0.5 V READY stays high for four empty frames while VOUT is up to 4 V above the
+       new set point.
+     - major
+     - READY is not built. Its rule is written into the pending entry that stands for it: READY and its frame
+       history also clear after 16 consecutive cycles with PEN low.
+     - Not built: ``ready`` in ``signoff/pending``.
+   * - S3
+     - The +/-50 mV integral limit had no circuit.
+     - blocker
+     - As R2: two limit comparators and a reset switch across Ci. The reset acts on the first phase 1 after the
+       state leaves the window.
+     - ``stress`` row; block bench ``scint`` (``limit_mv``).
+   * - S4
+     - The set-point and re-enable rows were not assigned to the extracted core.
+     - major
+     - The drawn core is not built. The core's configuration, with trim and pull run on the extracted
+       ``sprig_core`` inside ``sprig_top`` against the same limits, is an entry of ``signoff/pending``.
+     - Not built: ``core-layout`` in ``signoff/pending``.
+   * - S5
+     - The program-step bench took its final mean before 3 us had passed, so a slow tail could pass the row.
+     - major
+     - Each step run lasts 5.1 us after the step, so the 1.5 us final window opens 3.6 us after it, and the run fails
+       if the window's halves differ by more than 5 mV or the window opens less than 3.5 us after the step.
+     - ``tests/test_measure.py`` (a 100 mV, 3 us tail must fail) and ``tests/test_post.py``.

@@ -1,0 +1,1 @@
+"""Measurements, trim search and plots of the SPRIG high-voltage generator."""

@@ -1,0 +1,108 @@
+"""Single-point production trim of one mismatch sample, run as a command bench.
+
+The sample is simulated at 7 V and 27 C with code 8 (nominal supplies, the corner's process), the code is set from
+the known step of 0.4 % a code, and the set point is then checked at 5, 7 and 9 V at the corner's own temperature and
+supplies. Prints the untrimmed error, the code and the three trimmed errors in mV.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure, raw
+
+ROOT = Path(__file__).resolve().parent.parent
+STEP = 0.004
+NOMINAL = {"vdd": 1.8, "vddio": 3.3}
+RUN_TIME = 3e-6
+FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector")
+
+
+class TrimError(Exception):
+    """A simulation failed or its waveform can't give the set point."""
+
+
+def code_for(error_mv, setpoint_v=7.0):
+    """The code that moves the set point nearest to zero error, from code 8."""
+    return int(min(15, max(0, 8 - round(error_mv / (1e3 * STEP * setpoint_v)))))
+
+
+def header_at(text, temperature=None, supplies=None):
+    """The corner's header with its temperature and supply parameters replaced."""
+    if temperature is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temperature}", text)
+        if count != 1:
+            raise TrimError("the header holds no single .temp line")
+    for name, value in (supplies or {}).items():
+        text, count = re.subn(rf"(?m)^\.param\s+{name}\s*=\s*\S+", f".param {name}={value}", text)
+        if count != 1:
+            raise TrimError(f"the header holds no single .param {name}")
+    return text
+
+
+def deck(header, netlist, vin, code):
+    return "\n".join([
+        f"trim run at VIN = {vin} V, code {code}",
+        header,
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/cells/sprig_top.spice"',
+        f".param code={code} vin0={vin}",
+        f"vvin vinsrc 0 {vin}",
+        "ven ensrc 0 {vdd}",
+        "ren ensrc en 1k",
+        f'.include "{ROOT}/benches/regulated.inc"',
+        ".control",
+        "save v(vout) v(pen) v(clk) v(vinsrc)",
+        f"tran 0.5n {RUN_TIME}",
+        "write run.raw v(vout) v(pen) v(clk) v(vinsrc)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def simulate(folder, name, text):
+    """Run one deck in its own folder and return the mean output over the final window."""
+    place = Path(folder) / name
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (place / "run.log").write_text(log)
+    if done.returncode != 0 or FAILURES.search(log):
+        problem = FAILURES.search(log)
+        raise TrimError(f"{name}: ngspice failed ({problem[0] if problem else f'exit {done.returncode}'}); see {place}/run.log")
+    w = raw.read(place / "run.raw")
+    t, vout = w["time"], w["v(vout)"]
+    rises = measure.edges(t, w["v(pen)"])
+    measure.check_settled(t, vout, rises, t[-1] - measure.FINAL_WINDOW)
+    return measure.final_mean(t, vout)
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except (KeyError, OSError) as error:
+        sys.exit(f"trim: the signoff environment is incomplete ({error})")
+    try:
+        trimming = header_at(header, temperature=27, supplies=NOMINAL)
+        untrimmed = 1e3 * (simulate(folder, "trim7", deck(trimming, netlist, 0.7, 8)) - 7.0)
+        code = code_for(untrimmed)
+        errors = {}
+        for volts in (5, 7, 9):
+            vin = volts / 10
+            errors[volts] = 1e3 * (simulate(folder, f"check{volts}", deck(header, netlist, vin, code)) - volts)
+    except (TrimError, raw.RawError, measure.MeasureError) as error:
+        sys.exit(f"trim: {error}")
+    print(f"untrimmed_mv = {untrimmed:.6g}")
+    print(f"code = {code}")
+    for volts, error in errors.items():
+        print(f"err{volts}_mv = {error:.6g}")
+
+
+if __name__ == "__main__":
+    main()
