@@ -26,6 +26,7 @@ rvin vinsrc vin 1k
 * the generator and its wordline load
 xtop vdd vddio vddp 0 vin vout clk en trim0 trim1 trim2 trim3 pen sprig_top
 cload vout 0 20p
-iload vout 0 10u
+* 10 uA that fades out below a few hundred mV, as a wordline draws nothing at 0 V
+bload vout 0 i = 10u * (1 - exp(-max(v(vout), 0) / 0.2))
 
 .include staircase.inc

@@ -2,7 +2,8 @@ start-up from supply ramps and EN at VIN = 0.7 V
 .include ../cells/sprig_top.spice
 .param vdd=1.8 vddio=3.3 code=8 vin=0.7
 
-* supplies ramp in 1 us, EN rises after them
+* supplies ramp in 1 us, EN rises after them; the operating point of a circuit without supplies is no help, so
+* the run starts from all nodes at 0 V
 vdd vddsrc 0 pwl(0 0 1u {vdd})
 rdd vddsrc vdd 1
 vddio vddiosrc 0 pwl(0 0 0.2u 0 1.2u {vddio})
@@ -27,11 +28,12 @@ rtrim3 trim3src trim3 1k
 
 xtop vdd vddio vddp 0 vin vout clk en trim0 trim1 trim2 trim3 pen sprig_top
 cload vout 0 20p
-iload vout 0 10u
+* 10 uA that fades out below a few hundred mV, as a wordline draws nothing at 0 V
+bload vout 0 i = 10u * (1 - exp(-max(v(vout), 0) / 0.2))
 
 .control
 save v(vout) v(pen) v(clk) v(vinsrc) v(en)
-tran 0.5n 20u uic
+tran 0.5n 18u uic
 write startup.raw v(vout) v(pen) v(clk) v(vinsrc) v(en)
 .endc
 .end

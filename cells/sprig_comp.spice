@@ -7,9 +7,13 @@ xsg2 strobe strobeb VDD VSS sprig_comp_inv
 * the inputs are sampled onto held copies, opened as CLK rises and closed only once the strobe
 * has fallen, so the regeneration kicks the copies and never MID, which has no driver.
 xtg track CLK strobe VDD VSS sprig_comp_nor2
-* minimum lvt switch
+* minimum lvt transmission gates. the pmos halves pass a saturated VINT near VDD, which the nmos alone
+* tracked too slowly after a kick, so decisions alternated during start-up.
+xtgb trackb track VDD VSS sprig_comp_inv
 xsp INP track heldp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsn INN track heldn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xspp INP trackb heldp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsnp INN trackb heldn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 15 fF holds the common-mode kick near 60 mV, for a 2.3 ns decision at ss_cold
 xcp heldp VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcn heldn VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
@@ -42,6 +46,7 @@ xl5 OUT qb VDD VSS sprig_comp_inv
 Cw_strobeb strobeb VSS 0.5f
 Cw_strobe strobe VSS 1f
 Cw_track track VSS 0.5f
+Cw_trackb trackb VSS 0.5f
 Cw_heldp heldp VSS 0.3f
 Cw_heldn heldn VSS 0.3f
 Cw_tail tail VSS 0.5f
