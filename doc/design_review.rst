@@ -134,3 +134,37 @@ Second review of the plan
      - Each step run lasts 5.1 us after the step, so the 1.5 us final window opens 3.6 us after it, and the run fails
        if the window's halves differ by more than 5 mV or the window opens less than 3.5 us after the step.
      - ``tests/test_measure.py`` (a 100 mV, 3 us tail must fail) and ``tests/test_post.py``.
+
+Found while building the first cut
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The top pump node sits a diode drop of about 1 V plus the drop at the packet's peak current above VOUT, not
+       0.8 V: 10.7 to 11.0 V at 9 V in the first cut, against the 10.5 V junction rating of the high-voltage wells.
+     - major
+     - The last two diodes are four times wider and the plate drivers give edges of about 1 ns, which leaves 10.16 to
+       10.25 V at 9 V (three attempts in ``doc/design_notes.md``).
+     - ``stress`` row, which holds every high-voltage well to 10.5 V against the substrate.
+   * - B2
+     - The gated pump's limit cycle moves the cycle means of VOUT by about one idle cycle's droop (28 mV) with a
+       period of seven or eight regulation cycles at 8 V, so two 0.5 us windows differ by up to 15 mV. The settled
+       check of two windows within 5 mV fails on a run that is in its steady state.
+     - major
+     - None yet. The check is kept as planned, and the rows whose runs fail it stand in ``signoff/pending`` with the
+       figures those runs printed.
+     - ``signoff/pending``; ``doc/design_notes.md`` (limit cycle and the settled check).
+   * - B3
+     - The 1.98 V rating of the 1.8 V devices equals VDD at ff_hot, so a Miller overshoot of tens of millivolts on
+       any internal node of a logic gate exceeds it.
+     - major
+     - None yet; the stress row is unmet with its figure in ``signoff/pending``.
+     - ``stress`` row.

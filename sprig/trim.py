@@ -63,8 +63,11 @@ def deck(header, netlist, vin, code):
     ])
 
 
-def simulate(folder, name, text):
-    """Run one deck in its own folder and return the mean output over the final window."""
+def simulate(folder, name, text, doubts):
+    """Run one deck in its own folder and return the mean output over the final window.
+
+    A run that was not settled before that window adds its reason to doubts, and its mean is still returned.
+    """
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     (place / "run.sp").write_text(text)
@@ -77,7 +80,10 @@ def simulate(folder, name, text):
     w = raw.read(place / "run.raw")
     t, vout = w["time"], w["v(vout)"]
     rises = measure.edges(t, w["v(pen)"])
-    measure.check_settled(t, vout, rises, t[-1] - measure.FINAL_WINDOW)
+    try:
+        measure.check_settled(t, vout, rises, t[-1] - measure.FINAL_WINDOW)
+    except measure.Unsettled as error:
+        doubts.append(f"{name}: {error}")
     return measure.final_mean(t, vout)
 
 
@@ -88,20 +94,22 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
     except (KeyError, OSError) as error:
         sys.exit(f"trim: the signoff environment is incomplete ({error})")
+    doubts = []
     try:
         trimming = header_at(header, temperature=27, supplies=NOMINAL)
-        untrimmed = 1e3 * (simulate(folder, "trim7", deck(trimming, netlist, 0.7, 8)) - 7.0)
+        untrimmed = 1e3 * (simulate(folder, "trim7", deck(trimming, netlist, 0.7, 8), doubts) - 7.0)
         code = code_for(untrimmed)
-        errors = {}
+        figures = {"untrimmed_mv": untrimmed, "code": code}
         for volts in (5, 7, 9):
             vin = volts / 10
-            errors[volts] = 1e3 * (simulate(folder, f"check{volts}", deck(header, netlist, vin, code)) - volts)
+            figures[f"err{volts}_mv"] = 1e3 * (simulate(folder, f"check{volts}", deck(header, netlist, vin, code), doubts) - volts)
     except (TrimError, raw.RawError, measure.MeasureError) as error:
         sys.exit(f"trim: {error}")
-    print(f"untrimmed_mv = {untrimmed:.6g}")
-    print(f"code = {code}")
-    for volts, error in errors.items():
-        print(f"err{volts}_mv = {error:.6g}")
+    mark = "* unsettled run: " if doubts else ""
+    for name, value in figures.items():
+        print(f"{mark}{name} = {value:.6g}")
+    if doubts:
+        sys.exit("trim: " + "; ".join(doubts))
 
 
 if __name__ == "__main__":

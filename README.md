@@ -23,7 +23,28 @@ pumps.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/sprig.toml` of this design, on the schematic (no layout is
+drawn yet), at the corners tt (27 C, 1.8/3.3 V), ss_cold (-30 C, 1.62/3.0 V, res and cap low) and ff_hot (100 C,
+1.98/3.6 V, res and cap high). A row whose runs failed the settled check is not measured; the figures those runs
+printed are given in `signoff/pending` and marked unsettled here.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| untrimmed output after start-up at VIN = 0.7 V (function_tt) | +/-150 mV | -6.4 mV | tt | met |
+| start-up settling from EN (function) | 20 us | 11.9 us | ff_hot (7.2 at tt, 10.7 at ss_cold) | met |
+| quiescent current, VDD and VDDIO | 400 uA | 170 uA | tt | met |
+| ripple at 8 V | 300 mV | 339 mV | ff_hot (103 at tt, 91 at ss_cold) | missed |
+| program step 0.78 to 0.80 V, worst of four | 3 us | 1.09 and 1.29 us, unsettled | tt, ss_cold | not measured |
+| re-enable after a 100 mV pull | 3 cycles | 1.42 cycles | tt (1.42 and 1.40 unsettled at ss_cold and ff_hot) | not measured at two corners |
+| set point after the 7 V trim, 5/7/9 V | +/-100 mV | -28 to +21 mV, unsettled (`signoff sim ... trim --corner tt --samples 2 --seed 4`) | tt | not measured |
+| device stress through the full-scale step and EN start-up | 100 % | 188 % | ff_hot (126 at tt, 113 at ss_cold) | missed |
+| buffer phase margin, vtap 0.5 and 0.9 V | 55 deg | 67.1 deg | tt, vtap 0.5 | met |
+| OTA phase margin, phase 1 | 60 deg | 70.4 deg | ss_cold | met |
+| OTA phase margin, phase 2 | 60 deg | 87.6 deg | ff_hot | met |
+| bias start-up | 5 us | 0.10 us | ss_cold | met |
+
+The model, READY and its flow are not built, so their rows (fullscale_model, model_agreement, ready_*) are not
+measured. The verdict of that run was SIGNOFF OPEN, with every miss listed in `signoff/pending`.
 
 ## Setting up
 

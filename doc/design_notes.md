@@ -94,6 +94,31 @@ stress bench checks through the full-scale step and the EN start-up.
 - The buffer's loop can't be opened inside a cell whose feedback is wired within it, so the amplifier is its own
   subcircuit (`sprig_buffer_amp`) with the inverting input brought out, and the ac bench opens the loop there.
 
+## Whole circuit
+
+- The comparators sampled VINT through an NMOS switch alone. During start-up VINT sits near VDD, where that switch
+  tracked too slowly after each decision's kick, and the decisions alternated, so the pump ran every other cycle and
+  VOUT stalled near 0 V. The samplers are low-threshold transmission gates.
+- The start-up bench first began from an operating point with every supply at 0 V, which ngspice could not find, and
+  VOUT began at -11 V. The bench now starts from all nodes at 0 V (`uic`) and ramps the supplies.
+- A plain 10 uA current source on VOUT pulled it to -1 V before the pump ran. The benches load VOUT with 10 uA that
+  fades out below a few hundred mV, as a wordline draws nothing at 0 V.
+- In the first stress run a 1.8 V device of the bias start-up saw 13.9 V: the node between two 16 um pull-ups in
+  series had 0.5 fF against their 50 fF gates. The pull-up is one 16 um device (0.7 uA). Kit logic cells, whose
+  netlists carry no junction areas, let an inner node of the clock gate's latch reach -2.3 V; the clock gate's latch
+  and the phase generator's flip-flops are now drawn from devices with junction areas.
+
+### Limit cycle and the settled check
+
+The regulated output does not repeat each regulation cycle. At 8 V and tt the pump fires every third clock
+cycle, with a fourth idle cycle every seven or eight regulation cycles, and the cycle means of VOUT follow that
+pattern between about -31 and -2 mV of their average (ripple bench, tt, schematic). The step of this tone is about the
+droop of one idle clock cycle (10 uA and the divider on 20 pF, 28 mV), so it belongs to the gated pump at 20 MHz and
+not to one block. Two windows of 0.5 us differ by up to 15 mV, and the halves of a 1.5 us final window by up to
+11 mV, against the 5 mV that the settled check and the final-window check allow. Runs that fail these checks print
+their figures as comments and fail, and their rows stand in `signoff/pending`. A window that spans whole periods of
+the pattern would hold the same check, and is the next change to the measurement.
+
 ## Benches and simulation
 
 - The first phase bench took 29 CPU seconds for 400 ns, because a 20 ps print step also capped the time step. Benches
@@ -112,3 +137,22 @@ stress bench checks through the full-scale step and the EN start-up.
   now saves its four vectors again.
 - Vectors made with `let` in an ngspice control block are lost at the next analysis, so values carried between the
   runs of one deck are kept in `set` variables.
+
+## Run time
+
+Every figure here is wall time of single-threaded ngspice runs on the 8-core machine, from `python3 -m sprig.cputime`
+over the run folders, so it is CPU time as long as each run had a core.
+
+| run | load | seconds per simulated us |
+|---|---|---|
+| ripple bench at tt (4.5 us), `signoff run`, eight runs side by side | full | 49 |
+| the same bench, `signoff sim`, four runs side by side, sparse solver | half | 64 |
+| the same, KLU | half | 36 |
+| whole-circuit benches of the `signoff run`, all corners | full | 43 to 71 |
+
+The architecture's budget of 15 CPU seconds per simulated microsecond is missed by a factor of three. The circuit
+has about 560 transistors and the run takes about 3,800 time points and 17,000 Newton iterations a microsecond,
+since every 50 ns cycle holds some twenty edges. The runs were shortened before anything else: ripple 4.5 us, pull
+about 2.5 us, trim four runs of 3 us, stress 12 and 8 us, start-up 18 us; the step bench keeps its four runs of
+5.1 us after the step, which the final-window check needs. The first whole `signoff run` took 41 minutes on 8 cores
+(12,200 CPU seconds, when the trim bench still stopped at its first unsettled run).
