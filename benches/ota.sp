@@ -10,10 +10,10 @@ integrator ota loop gain in both phases
 * copy, and 1 Gohm paths give the floating summing and middle nodes a dc point.
 .subckt loop vdd vota p1 p1b p2 p2b clk out vint
 xota vota 0 vcm sum out ibias sprig_ota
-xsc vdd 0 vin vfb vcm sum mid vint p1 p1b p1 p1b p2 p2b p2 p2b vdd 0 0 sprig_scint
+xsc vdd 0 vin vfb vcm sum mid cib vint p1 p1b p1 p1b p2 p2b p2 p2b vdd 0 0 sprig_scint
 xcmp vdd 0 vint vcm clk 0 pen sprig_comp
-xlimh vdd 0 mid vlimh clk 0 limh sprig_comp
-xliml vdd 0 vliml mid clk 0 liml sprig_comp
+xlimh vdd 0 cib vlimh clk 0 limh sprig_comp
+xliml vdd 0 vliml cib clk 0 liml sprig_comp
 rdcsum vint sum 1e9
 rdcmid vint mid 1e9
 

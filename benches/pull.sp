@@ -11,38 +11,40 @@ ipull vout 0 dc 0
 vmark pull 0 dc 0
 
 .control
-save v(vout) v(pen) v(clk) v(vinsrc) v(vdd) v(xtop.ph1) v(pull)
-stop when time > 1.2u
-tran 0.5n 4u
+save v(vout) v(pen) v(clk) v(vinsrc) v(vdd) v(xtop.ph1) v(pull) v(xtop.xcore.limh) v(xtop.xcore.liml)
+stop when time > 1.4u
+tran 0.5n 4u 0 1n
 let half = v(vdd)[0] / 2
-let idle = 0
+let was = 0
 let tries = 0
 
-* step from decision to decision until three in a row were low, then pull 5 ns after that decision
+* step from decision to decision, 8 ns after each rising clock edge, until PEN has just fallen
 while tries < 40
   let now = time[length(time) - 1]
-  let next = (floor((now - 25n) / 50n) + 1) * 50n + 30n
+  let next = (floor((now - 25n) / 50n) + 1) * 50n + 33n
   set next = "$&next"
   delete all
   stop when time > $next
   resume
-  if v(pen)[length(time) - 1] < half
-    let idle = idle + 1
-  else
-    let idle = 0
-  end
-  if idle >= 3
+  let high = v(pen)[length(time) - 1] gt half
+  if was and not high
     break
   end
+  let was = high
   let tries = tries + 1
 end
 
 * a 0.8 mA, 5 ns pull takes 200 mV from 20 pF
 let now = time[length(time) - 1]
-let release = now + 5n
-let finish = now + 400n
+let start = now + 2n
+let release = start + 5n
+let finish = start + 400n
+set start = "$&start"
 set release = "$&release"
 set finish = "$&finish"
+delete all
+stop when time > $start
+resume
 alter ipull dc = 0.8m
 alter vmark dc = 1.8
 delete all
@@ -52,6 +54,7 @@ alter ipull dc = 0
 delete all
 stop when time > $finish
 resume
-write pull.raw v(vout) v(pen) v(clk) v(vinsrc) v(xtop.ph1) v(pull)
+write pull.raw v(vout) v(pen) v(clk) v(vinsrc) v(xtop.ph1) v(pull) v(xtop.xcore.limh) v(xtop.xcore.liml)
+shell env PYTHONPATH=$ROOT python3 -m sprig.cputime --ngspice
 .endc
 .end

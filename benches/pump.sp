@@ -2,8 +2,8 @@ dickson pump with its plate drivers, held at 9 v and single packet at 8 v
 .param vdd=1.8 vddio=3.3
 
 * regulation staircase one cycle after the last packet (phase 1 low, phase 2 high)
-* Odd nodes rise by one stage step each, an even node sits one diode step below the odd node under it,
-* and every stacked midpoint sits at the pump node that holds it.
+* Odd nodes rise by one stage step each, and an even node sits one diode step below the odd node under it. The
+* midpoints take their taps' levels in the operating point.
 .func stage_step(vout) {(vout - 1.33*vddio + 2.20) / 10}
 .func node_odd(k, vout) {vddio - 0.04 - 0.08*(vddio - 3.3) + k*stage_step(vout)}
 .func node_even(k, vout) {node_odd(k - 1, vout) - 0.93 + 0.5*(vddio - 3.3)}
@@ -32,9 +32,6 @@ vhold hold 0 9
 + v(xheld.n4)={node_even(4, 9)} v(xheld.n5)={node_odd(5, 9)} v(xheld.n6)={node_even(6, 9)}
 + v(xheld.n7)={node_odd(7, 9)} v(xheld.n8)={node_even(8, 9)} v(xheld.n9)={node_odd(9, 9)}
 + v(xheld.n10)={node_even(10, 9)}
-+ v(xheld.m4)={node_even(2, 9)} v(xheld.m5)={node_odd(3, 9)} v(xheld.m6)={node_even(2, 9)}
-+ v(xheld.m7)={node_odd(3, 9)} v(xheld.m8)={node_even(2, 9)} v(xheld.m9)={node_odd(5, 9)}
-+ v(xheld.m10)={node_even(4, 9)}
 
 * idle, then one packet on the wordline load from 8 V
 * The output starts 64 mV high, which the load takes off before the packet.
@@ -46,9 +43,6 @@ iload out_packet 0 10u
 + v(xpacket.n4)={node_even(4, 8)} v(xpacket.n5)={node_odd(5, 8)} v(xpacket.n6)={node_even(6, 8)}
 + v(xpacket.n7)={node_odd(7, 8)} v(xpacket.n8)={node_even(8, 8)} v(xpacket.n9)={node_odd(9, 8)}
 + v(xpacket.n10)={node_even(10, 8)}
-+ v(xpacket.m4)={node_even(2, 8)} v(xpacket.m5)={node_odd(3, 8)} v(xpacket.m6)={node_even(2, 8)}
-+ v(xpacket.m7)={node_odd(3, 8)} v(xpacket.m8)={node_even(2, 8)} v(xpacket.m9)={node_odd(5, 8)}
-+ v(xpacket.m10)={node_even(4, 8)}
 
 .save v(out_packet) i(vhold) i(vddp_held) v(xheld.n10) v(xpacket.n10)
 .tran 0.1n 1.2u

@@ -60,14 +60,14 @@ rvfb vfb_src vfb 1k
 
 * integrator; the Cs plates and the phase-1 load float at t = 0, so they get starting guesses
 xota vdda 0 vcm sum vint ibias sprig_ota
-xsc vddd 0 vin vfb vcm sum mid vint p1 p1b p1e p1eb p2 p2b p2e p2eb run limh liml sprig_scint
+xsc vddd 0 vin vfb vcm sum mid cib vint p1 p1b p1e p1eb p2 p2b p2e p2eb run limh liml sprig_scint
 xcmp vddd 0 vint vcm clk run pen sprig_comp
-xlimh vddd 0 mid vlimh clk run limh sprig_comp
-xliml vddd 0 vliml mid clk run liml sprig_comp
+xlimh vddd 0 cib vlimh clk run limh sprig_comp
+xliml vddd 0 vliml cib clk run liml sprig_comp
 .nodeset v(xsc.top)={vdd/2} v(xsc.bottom)=0.8 v(xsc.p1load)={vdd/2}
 
 * sample and hold of MID - VCM at the end of every phase 2, for the limit figures
-emid midrel 0 mid vcm 1
+emid midrel 0 cib vcm 1
 ssh midrel midheld shctl 0 shswitch
 csh midheld 0 1p
 vshctl shctl 0 pulse(0 1 59n 0.1n 0.1n 0.5n {tper})
@@ -79,16 +79,16 @@ xlp penb pen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 cpen pen 0 5f
 
 .option reltol=1e-4
-.save v(mid) v(vint) v(vcm) v(pen) v(midheld) i(vota) i(vdig)
+.save v(mid) v(cib) v(vint) v(vcm) v(pen) v(midheld) i(vota) i(vdig)
 .tran 0.5n 2850n
 
 * states about vcm at the end of phase 2 of window m (59.7 ns + m 50 ns)
-.meas tran mid3 find par('v(mid) - v(vcm)') at=209.7n
-.meas tran mid6 find par('v(mid) - v(vcm)') at=359.7n
-.meas tran mid7 find par('v(mid) - v(vcm)') at=409.7n
-.meas tran mid10 find par('v(mid) - v(vcm)') at=559.7n
-.meas tran mid11 find par('v(mid) - v(vcm)') at=609.7n
-.meas tran mid20 find par('v(mid) - v(vcm)') at=1059.7n
+.meas tran mid3 find par('v(cib) - v(vcm)') at=209.7n
+.meas tran mid6 find par('v(cib) - v(vcm)') at=359.7n
+.meas tran mid7 find par('v(cib) - v(vcm)') at=409.7n
+.meas tran mid10 find par('v(cib) - v(vcm)') at=559.7n
+.meas tran mid11 find par('v(cib) - v(vcm)') at=609.7n
+.meas tran mid20 find par('v(cib) - v(vcm)') at=1059.7n
 .meas tran up5 find par('v(vint) - v(mid)') at=309.7n
 .meas tran up9 find par('v(vint) - v(mid)') at=509.7n
 .meas tran midmax max v(midheld) from=1060n to=1860n

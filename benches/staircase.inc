@@ -1,19 +1,21 @@
-* regulation staircase at VOUT = 10 vin0, one cycle after the last PH1 pulse; the midpoints follow their taps in the operating point
+* regulation staircase at the trimmed set point, one cycle after the last PH1 pulse; the midpoints follow their taps
+* in the operating point
+.param vtarget={10*vin0/(1 + 0.004*(code - 8))}
 .func stage_step(vout) {(vout - 1.33*vddio + 2.20) / 10}
 .func node_odd(k, vout) {vddio - 0.04 - 0.08*(vddio - 3.3) + k*stage_step(vout)}
 .func node_even(k, vout) {node_odd(k - 1, vout) - 0.93 + 0.5*(vddio - 3.3)}
-.ic v(vout)={10*vin0}
-.ic v(xtop.xpump.n1)={node_odd(1, 10*vin0)} v(xtop.xpump.n2)={node_even(2, 10*vin0)}
-.ic v(xtop.xpump.n3)={node_odd(3, 10*vin0)} v(xtop.xpump.n4)={node_even(4, 10*vin0)}
-.ic v(xtop.xpump.n5)={node_odd(5, 10*vin0)} v(xtop.xpump.n6)={node_even(6, 10*vin0)}
-.ic v(xtop.xpump.n7)={node_odd(7, 10*vin0)} v(xtop.xpump.n8)={node_even(8, 10*vin0)}
-.ic v(xtop.xpump.n9)={node_odd(9, 10*vin0)} v(xtop.xpump.n10)={node_even(10, 10*vin0)}
+.ic v(vout)={vtarget}
+.ic v(xtop.xpump.n1)={node_odd(1, vtarget)} v(xtop.xpump.n2)={node_even(2, vtarget)}
+.ic v(xtop.xpump.n3)={node_odd(3, vtarget)} v(xtop.xpump.n4)={node_even(4, vtarget)}
+.ic v(xtop.xpump.n5)={node_odd(5, vtarget)} v(xtop.xpump.n6)={node_even(6, vtarget)}
+.ic v(xtop.xpump.n7)={node_odd(7, vtarget)} v(xtop.xpump.n8)={node_even(8, vtarget)}
+.ic v(xtop.xpump.n9)={node_odd(9, vtarget)} v(xtop.xpump.n10)={node_even(10, vtarget)}
 
 * the pump clocks idle, as the clock gate's level shifter has two operating points
 .ic v(xtop.ph1)=0 v(xtop.ph2)={vddio}
 
 * integrator at zero state, the comparators' latches low
-.ic v(xtop.xcore.sum)={vdd/2} v(xtop.xcore.mid)={vdd/2} v(xtop.xcore.vint)={vdd/2}
+.ic v(xtop.xcore.sum)={vdd/2} v(xtop.xcore.mid)={vdd/2} v(xtop.xcore.cib)={vdd/2} v(xtop.xcore.vint)={vdd/2}
 .ic v(xtop.xcore.xdecide.q)=0 v(xtop.xcore.xdecide.qb)={vdd}
 .ic v(xtop.xcore.xhigh.q)=0 v(xtop.xcore.xhigh.qb)={vdd}
 .ic v(xtop.xcore.xlow.q)=0 v(xtop.xcore.xlow.qb)={vdd}

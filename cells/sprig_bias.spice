@@ -55,18 +55,42 @@ xout_n BIASOK okb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xout_p BIASOK okb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * common-mode ladder
-* 480 kohm, 3.75 uA at 1.8 V; equal segments above and below VCM so that it sits at VDD/2
+* 480 kohm, 3.75 uA at 1.8 V, equal segments above and below VCM
 xlad1 VDD la1 VSS sky130_fd_pr__res_high_po w=0.35 l=55.9
 xlad2 la1 la2 VSS sky130_fd_pr__res_high_po w=0.35 l=55.9
 xlad3 la2 la3 VSS sky130_fd_pr__res_high_po w=0.35 l=55.9
 xlad4 la3 VLIMH VSS sky130_fd_pr__res_high_po w=0.35 l=55.9
-* 13.3 kohm, 50 mV at 1.8 V
+* 13.3 kohm, 50 mV at 1.8 V; the middle node is the driven VCM, so the limits sit exactly 50 mV from it
 xlad5 VLIMH VCM VSS sky130_fd_pr__res_high_po w=0.35 l=12.41
 xlad6 VCM VLIML VSS sky130_fd_pr__res_high_po w=0.35 l=12.41
 xlad7 VLIML lb3 VSS sky130_fd_pr__res_high_po w=0.35 l=55.9
 xlad8 lb3 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=55.9
 xlad9 lb2 lb1 VSS sky130_fd_pr__res_high_po w=0.35 l=55.9
 xlad10 lb1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=55.9
+
+* vcm reference, the same 240 kohm halves as the ladder so that it sits at VDD/2
+xref1 VDD ra1 VSS sky130_fd_pr__res_high_po w=0.35 l=118
+xref2 ra1 vcmref VSS sky130_fd_pr__res_high_po w=0.35 l=118
+xref3 vcmref rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=118
+xref4 rb1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=118
+xcref vcmref VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* vcm driver
+* The Cs top plates return to VCM in every phase 1, so a large error moves about 150 fC a cycle into it (3 uA at
+* 20 MHz). A bare ladder tap moved 0.2 to 0.3 V, and a single-stage follower still 39 mV, so two stages drive it.
+* 5 uA tail, the diode's width
+xvt vtail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt pair of 8 um2 each, about 2 mV of offset sigma, with headroom at 1.62 V
+xv1 vmir VCM vtail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xv2 vfirst vcmref vtail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xv3 vmir vmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xv4 vfirst vmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output stage sinks the charge balance's current; its 10 uA source copies two beta-multiplier branches
+xv5 VCM vfirst VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xv6 VCM vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* miller capacitor of 1 pF and its nulling resistor, about 60 degrees with the 1 pF on VCM
+xvc vzero VCM sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xvr vfirst vzero VSS sky130_fd_pr__res_high_po w=0.35 l=6
+
 * 1 pF each against comparator kickback and the Cs top plate
 xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcvlimh VLIMH VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -89,4 +113,11 @@ Cw_la3 la3 VSS 1f
 Cw_lb1 lb1 VSS 1f
 Cw_lb2 lb2 VSS 1f
 Cw_lb3 lb3 VSS 1f
+Cw_vcmref vcmref VSS 1f
+Cw_ra1 ra1 VSS 1f
+Cw_rb1 rb1 VSS 1f
+Cw_vtail vtail VSS 1f
+Cw_vmir vmir VSS 1f
+Cw_vfirst vfirst VSS 1f
+Cw_vzero vzero VSS 1f
 .ends sprig_bias

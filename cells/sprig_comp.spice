@@ -1,8 +1,9 @@
 .subckt sprig_comp VDD VSS INP INN CLK RUN OUT
 
-* strobe, held low while RUN is low
-xsg1 strobeb CLK RUN VDD VSS sprig_comp_nand2
-xsg2 strobe strobeb VDD VSS sprig_comp_inv
+* strobe, held low while RUN is low. it waits for trackb, so the held copies are open before the
+* strongarm regenerates; a strobe that overlapped the tracking let MID's kick decide the limits.
+xsg1 strobeb CLK RUN trackb VDD VSS sprig_comp_nand3
+xsg2 strobe strobeb VDD VSS sprig_comp_driver
 
 * the inputs are sampled onto held copies, opened as CLK rises and closed only once the strobe
 * has fallen, so the regeneration kicks the copies and never MID, which has no driver.
@@ -14,20 +15,22 @@ xsp INP track heldp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.
 xsn INN track heldn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xspp INP trackb heldp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsnp INN trackb heldn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 15 fF holds the common-mode kick near 60 mV, for a 2.3 ns decision at ss_cold
-xcp heldp VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xcn heldn VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+* 100 fF, about ten times the pair's gate, so that the regeneration's kick on the held copies stays a common
+* mode; with 15 fF the pair's unequal kick flipped decisions 27 mV from the threshold
+xcp heldp VSS sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcn heldn VSS sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * strongarm
-* tail and lvt pair at 1 um for speed at low dynamic charge
-xm0 tail strobe VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm1 discp heldp tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2 discn heldn tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum latch; the lvt pmos joins the regeneration early at 1.62 V
-xm3 outn outp discp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm4 outp outn discn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm5 outn outp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm6 outp outn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* lvt pair of 2 um2 each, for an offset near 4 mV sigma
+xm0 tail strobe VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm1 discp heldp tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm2 discn heldn tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* latch long enough that its own mismatch stays small behind the pair's gain; the lvt pmos joins
+* the regeneration early at 1.62 V
+xm3 outn outp discp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4 outp outn discn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm5 outn outp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6 outp outn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum reset devices
 xm7 outn strobe VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm8 outp strobe VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -41,23 +44,6 @@ xl2 reset outp RUN VDD VSS sprig_comp_buffer
 xl3 q reset qb VDD VSS sprig_comp_nor2
 xl4 qb set q VDD VSS sprig_comp_nor2
 xl5 OUT qb VDD VSS sprig_comp_inv
-
-* wire loads
-Cw_strobeb strobeb VSS 0.5f
-Cw_strobe strobe VSS 1f
-Cw_track track VSS 0.5f
-Cw_trackb trackb VSS 0.5f
-Cw_heldp heldp VSS 0.3f
-Cw_heldn heldn VSS 0.3f
-Cw_tail tail VSS 0.5f
-Cw_discp discp VSS 0.3f
-Cw_discn discn VSS 0.3f
-Cw_outp outp VSS 0.5f
-Cw_outn outn VSS 0.5f
-Cw_set set VSS 0.3f
-Cw_reset reset VSS 0.3f
-Cw_q q VSS 0.5f
-Cw_qb qb VSS 0.5f
 .ends sprig_comp
 
 .subckt sprig_comp_inv Y A VDD VSS
@@ -66,22 +52,28 @@ xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 p
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends sprig_comp_inv
 
-.subckt sprig_comp_nand2 Y A B VDD VSS
+.subckt sprig_comp_driver Y A VDD VSS
+* strobe driver for the tail and the four precharge devices
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends sprig_comp_driver
+
+.subckt sprig_comp_nand3 Y A B C VDD VSS
 * stacked nmos widened to drive the strobe inverter
-xn1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xn2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xn1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn2 n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn3 n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-Cw_n1 n1 VSS 0.1f
-.ends sprig_comp_nand2
+xp3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+.ends sprig_comp_nand3
 
 .subckt sprig_comp_nor2 Y A B VDD VSS
-* stacked pmos widened
-xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* stacked pmos widened; the nmos open the samplers quickly as CLK rises
+xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp1 Y A p1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 p1 B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cw_p1 p1 VSS 0.1f
 .ends sprig_comp_nor2
 
 .subckt sprig_comp_buffer Y A B VDD VSS
@@ -90,5 +82,4 @@ xn1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 p
 xn2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Cw_n1 n1 VSS 0.1f
 .ends sprig_comp_buffer

@@ -36,16 +36,4 @@ xnc2 OUT vbnc sink2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.5
 * mirror, 4 um2 each for matching; its pole near 500 MHz is half of a doublet
 xnm1 sink1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnm2 sink2 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads
-Cw_ibias IBIAS VSS 2f
-Cw_vbn vbn VSS 2f
-Cw_vbnc vbnc VSS 2f
-Cw_vbpc vbpc VSS 2f
-Cw_tail tail VSS 1f
-Cw_fold1 fold1 VSS 1f
-Cw_fold2 fold2 VSS 1f
-Cw_mirror mirror VSS 1f
-Cw_sink1 sink1 VSS 0.5f
-Cw_sink2 sink2 VSS 0.5f
 .ends sprig_ota

@@ -9,24 +9,24 @@ x10 clkb back2 set1 VDD VSS sprig_phases_nor
 x11 set1 set1b VDD VSS sprig_phases_inv wn=0.84 wp=1.68
 x12 set1b P1E VDD VSS sprig_phases_inv wn=2 wp=4
 x13 P1E P1EB VDD VSS sprig_phases_inv wn=2 wp=4
-x14 set1b late1 VDD VSS sprig_phases_slow
+x14 set1b late1 VDD VSS sprig_phases_delay wc=3.5
 x15 late1 late1b VDD VSS sprig_phases_slow
 x16 late1b P1 VDD VSS sprig_phases_inv wn=2 wp=4
 x17 P1 P1B VDD VSS sprig_phases_inv wn=2 wp=4
-x18 P1 hold1 VDD VSS sprig_phases_slow
-x19 hold1 back1 VDD VSS sprig_phases_slow
+x18 P1 hold1 VDD VSS sprig_phases_delay wc=4
+x19 hold1 back1 VDD VSS sprig_phases_delay wc=3.7
 
 * phase 2 while CLK is low
 x20 CLKI back1 set2 VDD VSS sprig_phases_nor
 x21 set2 set2b VDD VSS sprig_phases_inv wn=0.84 wp=1.68
 x22 set2b P2E VDD VSS sprig_phases_inv wn=2 wp=4
 x23 P2E P2EB VDD VSS sprig_phases_inv wn=2 wp=4
-x24 set2b late2 VDD VSS sprig_phases_slow
+x24 set2b late2 VDD VSS sprig_phases_delay wc=3.5
 x25 late2 late2b VDD VSS sprig_phases_slow
 x26 late2b P2 VDD VSS sprig_phases_inv wn=2 wp=4
 x27 P2 P2B VDD VSS sprig_phases_inv wn=2 wp=4
-x28 P2 hold2 VDD VSS sprig_phases_slow
-x29 hold2 back2 VDD VSS sprig_phases_slow
+x28 P2 hold2 VDD VSS sprig_phases_delay wc=4
+x29 hold2 back2 VDD VSS sprig_phases_delay wc=3.7
 
 * EN and BIASOK synchroniser, clocked as phase 2 begins; EN low clears it at once
 x30 EN clear VDD VSS sprig_phases_inv wn=0.42 wp=0.84
@@ -64,11 +64,12 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} p
 .ends sprig_phases_inv
 
 .subckt sprig_phases_nor A B Y VDD VSS
-* series pmos twice the inverter's width
+* Series pmos at the nmos width each: at four times, the channel of the inner one kicked its delay-line input
+* 0.4 V below ground whenever the stack node discharged (ff_hot).
 xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xpb Y B mid VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpb Y B mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Cw_mid mid VSS 0.3f
 .ends sprig_phases_nor
 
@@ -106,7 +107,16 @@ xp A GB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps
 .ends sprig_phases_pass
 
 .subckt sprig_phases_slow A Y VDD VSS
-* long channels set about 0.3 ns a stage, which widens the early-to-late gap and the non-overlap
+* long channels set about 0.3 ns; only where the input edge is already slow, since a fast one couples through the
+* large gate onto the weak output and threw it 0.3 V past the supply (ff_hot)
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends sprig_phases_slow
+
+.subckt sprig_phases_delay A Y VDD VSS wc=4
+* a minimum inverter into a MIM load of 27 to 34 fF sets about 0.3 ns; the load holds the output within the rails
+* against its input's edge and the gates that it drives
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xc Y VSS sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}
+.ends sprig_phases_delay

@@ -39,9 +39,10 @@ Cw_n1 n1 VSS 8f
 Cw_n2 n2 VSS 8f
 Cw_n3 n3 VSS 8f
 
-* stages 4 to 10, two units in series
-* Each midpoint is held at a pump node of its own phase and about the same mean level through a
-* pseudo-resistor. Without it leakage walks the midpoint until one unit passes 5.0 V.
+* stages 4 to 9, two units in series
+* Each midpoint is held through a pseudo-resistor at a pump node of its own phase near its share of the stack
+* voltage. The pair's time constant is far longer than any run, so a change of output divides equally among the
+* units and the tap sets only where the split starts. Without it leakage walks the midpoint until one unit passes 5.0 V.
 xc4a m4 plate1 sky130_fd_pr__cap_mim_m3_1 w=32.25 l=32.25 $ 2.1 pf, 1.05 pf in series, a single unit would see 4.9 v at 9.5 v out
 xc4b n4 m4 sky130_fd_pr__cap_mim_m3_1 w=32.25 l=32.25 $ 2.1 pf
 xr4 m4 n2 VSS sprig_pump_pseudo
@@ -60,9 +61,15 @@ xr8 m8 n2 VSS sprig_pump_pseudo
 xc9a m9 plate2 sky130_fd_pr__cap_mim_m3_1 w=32.25 l=32.25 $ 2.1 pf
 xc9b n9 m9 sky130_fd_pr__cap_mim_m3_1 w=32.25 l=32.25 $ 2.1 pf
 xr9 m9 n5 VSS sprig_pump_pseudo
-xc10a m10 plate1 sky130_fd_pr__cap_mim_m3_1 w=32.25 l=32.25 $ 2.1 pf
-xc10b n10 m10 sky130_fd_pr__cap_mim_m3_1 w=32.25 l=32.25 $ 2.1 pf
-xr10 m10 n4 VSS sprig_pump_pseudo
+
+* stage 10, three units in series
+* Two units tapped to n4 split 70/30 at a settled 5 V, and 5.5 V reached the lower one at 9.5 V out (ff_hot), since
+* no same-phase node sits at half of this stack at every output. The taps n2 and n6 sit near a third and two thirds.
+xc10a m10a plate1 sky130_fd_pr__cap_mim_m3_1 w=39.5 l=39.5 $ 3.15 pf, three in series make 1.05 pf
+xc10b m10b m10a sky130_fd_pr__cap_mim_m3_1 w=39.5 l=39.5 $ 3.15 pf
+xc10c n10 m10b sky130_fd_pr__cap_mim_m3_1 w=39.5 l=39.5 $ 3.15 pf
+xr10a m10a n2 VSS sprig_pump_pseudo
+xr10b m10b n6 VSS sprig_pump_pseudo
 Cw_n4 n4 VSS 8f
 Cw_n5 n5 VSS 8f
 Cw_n6 n6 VSS 8f
@@ -78,7 +85,8 @@ Cw_m6 m6 VSS 25f
 Cw_m7 m7 VSS 25f
 Cw_m8 m8 VSS 25f
 Cw_m9 m9 VSS 25f
-Cw_m10 m10 VSS 25f
+Cw_m10a m10a VSS 37f
+Cw_m10b m10b VSS 37f
 .ends sprig_pump
 
 * diode-connected pmos in its own well, the well switched to the higher terminal

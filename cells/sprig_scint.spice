@@ -1,26 +1,26 @@
-.subckt sprig_scint VDD VSS VIN VFB VCM SUM MID VINT P1 P1B P1E P1EB P2 P2B P2E P2EB RUN LIMH LIML
+.subckt sprig_scint VDD VSS VIN VFB VCM SUM MID CIB VINT P1 P1B P1E P1EB P2 P2B P2E P2EB RUN LIMH LIML
 
 * Cs, three 67 fF units with their met3 plates on the driven side
 xcs1 top bottom sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
 xcs2 top bottom sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
 xcs3 top bottom sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
 
-* Ci, fifteen units
-xci1 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci2 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci3 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci4 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci5 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci6 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci7 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci8 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci9 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci10 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci11 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci12 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci13 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci14 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
-xci15 SUM MID sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+* Ci, fifteen units. its lower plate CIB holds VCM + u_i and is what the limit comparators sense
+xci1 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci2 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci3 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci4 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci5 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci6 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci7 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci8 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci9 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci10 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci11 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci12 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci13 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci14 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xci15 SUM CIB sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
 
 * Cz, one unit
 xcz MID VINT sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
@@ -39,33 +39,46 @@ xsfb VFB bottom P2 P2B VDD VSS sprig_scint_bottomswitch
 xscm VCM top P1E P1EB VDD VSS sprig_scint_topswitch
 xssum SUM top P2E P2EB VDD VSS sprig_scint_topswitch
 
+* integral limit
+* A cycle whose integral state was past a limit holds it and bleeds it. Ci floats on CIB while phase 2's charge
+* reaches Cz alone through the bypass, and in phase 1 Cr, emptied in every phase 2, shares Ci's charge, which takes
+* a sixth of the state. A trip near the limit therefore moves the regulated output by under 30 mV, where a reset to
+* zero moved it by some 33 mV for each 10 mV taken.
+xsa CIB MID aon aoff VDD VSS sprig_scint_topswitch
+xsb SUM MID bon boff VDD VSS sprig_scint_topswitch
+
+* Cr, three units
+xcr1 bleedtop bleedbottom sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xcr2 bleedtop bleedbottom sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xcr3 bleedtop bleedbottom sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
+xsr1 SUM bleedtop bleed bleedb VDD VSS sprig_scint_topswitch
+xsr2 CIB bleedbottom bleed bleedb VDD VSS sprig_scint_topswitch
+xsr3 VCM bleedtop P2 P2B VDD VSS sprig_scint_topswitch
+xsr4 VCM bleedbottom P2 P2B VDD VSS sprig_scint_topswitch
+
 * resets
 xscz MID VINT czreset czresetb VDD VSS sprig_scint_zeroswitch
-xsci SUM MID cireset ciresetb VDD VSS sprig_scint_topswitch
+xsci SUM CIB runb RUN VDD VSS sprig_scint_topswitch
 
-* reset logic
+* trip, latched with the comparators for the cycle
 xg1 runb RUN VDD VSS sprig_scint_inv
-xg2 nolimit LIMH LIML VDD VSS sprig_scint_nor2
-xg3 limitp1 P1B nolimit VDD VSS sprig_scint_nor2
-xg4 ciresetb limitp1 runb VDD VSS sprig_scint_nor2
-xg5 cireset ciresetb VDD VSS sprig_scint_inv
-xg6 czreset P1B RUN VDD VSS sprig_scint_nand2
-xg7 czresetb czreset VDD VSS sprig_scint_inv
+xg2 notrip LIMH LIML VDD VSS sprig_scint_nor2
+xg3 hold notrip VDD VSS sprig_scint_inv
+xg4 bleed notrip P1B VDD VSS sprig_scint_nor2
+xg5 bleedb bleed VDD VSS sprig_scint_inv
 
-* wire loads, with the met3 plate of Ci on MID
-Cw_top top VSS 3f
-Cw_bottom bottom VSS 4f
-Cw_sum SUM VSS 5f
-Cw_mid MID VSS 10f
-Cw_vint VINT VSS 5f
-Cw_p1load p1load VSS 1f
-Cw_runb runb VSS 1f
-Cw_nolimit nolimit VSS 1f
-Cw_limitp1 limitp1 VSS 1f
-Cw_ciresetb ciresetb VSS 1f
-Cw_cireset cireset VSS 2f
-Cw_czreset czreset VSS 2f
-Cw_czresetb czresetb VSS 2f
+* break before make, so that Ci is never shorted through both switches
+xg6 holdb hold VDD VSS sprig_scint_inv
+xg7 holdlate holdb VDD VSS sprig_scint_inv
+xg8 holdlateb holdlate VDD VSS sprig_scint_inv
+xg9 aon hold holdlate VDD VSS sprig_scint_nor2
+xg10 aoff aon VDD VSS sprig_scint_inv
+xg11 bon holdb holdlateb VDD VSS sprig_scint_nor2
+xg12 boff bon VDD VSS sprig_scint_inv
+
+* cz reset in phase 1
+xg13 czreset P1B RUN VDD VSS sprig_scint_nand2
+xg14 czresetb czreset VDD VSS sprig_scint_inv
 .ends sprig_scint
 
 .subckt sprig_scint_bottomswitch A B G GB VDD VSS
@@ -98,7 +111,6 @@ xn1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 p
 xn2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-Cw_n1 n1 VSS 0.1f
 .ends sprig_scint_nand2
 
 .subckt sprig_scint_nor2 Y A B VDD VSS
@@ -107,5 +119,4 @@ xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp1 Y A p1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 p1 B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cw_p1 p1 VSS 0.1f
 .ends sprig_scint_nor2

@@ -168,3 +168,76 @@ Found while building the first cut
      - major
      - None yet; the stress row is unmet with its figure in ``signoff/pending``.
      - ``stress`` row.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ff_hot the upper limit comparator fired with the integral state at +2 mV against +55 mV, and each reset to
+       zero moved the output mean by 100 to 160 mV (339 mV of ripple). The comparators' offsets were 10 to 15 mV
+       sigma.
+     - blocker
+     - The strobe overlapped the samplers' tracking at CLKI's fast edge; it now waits for the samplers to open.
+       The comparators have 4/0.5 um input pairs (3.9 mV sigma over eight samples). A tripped cycle holds the
+       integral state (Ci floats, phase 2's charge reaches Cz alone) and bleeds a sixth of it into Cr, so a trip
+       near the limit moves the output by under 30 mV while a wind-up is still bounded.
+     - ``trips_ripple``, ``trips_step``, ``trips_pull`` and ``trips_trim`` (limit trips held at zero, every corner,
+       the trim rows on four samples); ``ripple`` row; block bench ``scint`` (``limit_mv``).
+   * - C2
+     - Fixed 0.5 us windows follow the limit cycle's pattern of cycle means, so steady runs failed the 5 mV settled
+       check, and at ss_cold PEN is rarely low for two cycles before a pull.
+     - major
+     - Every averaging window spans whole periods of the PEN gap pattern found from the run; where the pattern does
+       not repeat within 1.25 us, each window is the shortest whole number of regulation cycles whose partial-period
+       error, bounded from the run's own cycle means, stays under 2 mV. The pull starts 5 to 20 ns after a falling
+       edge of PEN.
+     - ``tests/test_measure.py`` (steady seven- and eight-cycle patterns pass, a 100 mV, 3 us tail fails, a pattern
+       that never repeats gets bounded windows) and ``tests/test_post.py`` (pull precondition both ways).
+   * - C3
+     - Stress at ff_hot was 188 %: a NOR stack node of the phase generator at -1.6 V, a pump MIM unit at 5.3 V at a
+       9.2 V output, and logic edges above 1.98 V.
+     - major
+     - See the pump and phase generator notes in ``doc/design_notes.md``. The stress measurement allows a 1.8 V
+       device up to 2.2 V for less than 1 ns at an edge and counts anything longer or higher against 1.98 V.
+     - ``stress`` row; ``tests/test_stress.py``.
+   * - C4
+     - On two cores the signoff run of 16,500 to 25,600 CPU seconds takes 137 to 214 minutes.
+     - blocker
+     - A 1 ns step cap in every whole-circuit transient, one stress run, a step bench that finds the regulation
+       period from its own first run, and each run's CPU time from the kernel's count, printed by ``.ci/run``.
+     - ``python3 -m sprig.cputime`` in ``.ci/run``; ``doc/design_notes.md`` (run time).
+   * - C5
+     - The set-point and re-enable rows ask for the extracted core, but nothing assigned the extracted netlist to
+       trim and pull.
+     - major
+     - See the drawn core in ``doc/design_notes.md`` and ``signoff/pending``.
+     - ``reenable_core`` in ``signoff/core.toml``.
+   * - C6
+     - The model's agreement must be measured on the same four step instants as the transistors.
+     - major
+     - Comes with the model.
+     - Not built: ``model`` in ``signoff/pending``.
+   * - C7
+     - At tt and VIN = 0.8 V the output stalled below 0.6 V for 6 us after RUN while VCM had moved from 0.90 to
+       1.09 V and the lower limit tripped in every cycle.
+     - blocker
+     - VCM is driven by a two-stage follower that holds it within 0.6 mV under the charge balance's 3 uA, and the
+       limit references sit on the ladder about the driven node. The stall did not appear with the 1 ns step cap in
+       a rerun of the committed circuit, which pumped in every cycle from 3.0 to 9.0 us.
+     - ``startup_pumping`` (every decision pumps from RUN until the output is within 0.5 V of its set point, every
+       corner); ``function`` and ``function_tt`` rows.
+   * - C8
+     - The start-up measurement took no final-window check, so a run still rising through its last 1.5 us printed
+       16.1 us and -143 mV as met.
+     - major
+     - The start-up figures apply the same final-window check as the other benches.
+     - ``tests/test_post.py`` (a start-up still rising in its final window fails).

@@ -15,8 +15,11 @@ from . import measure, raw, stress
 
 STEP_BAND = 30e-3
 STARTUP_BAND = 100e-3
+FAR_BELOW = 0.5
 PULL_DEPTH = 0.1
 RIPPLE_WINDOW = 2e-6
+STEP_FINAL_DELAY = 3.5e-6
+LIMITS = ("v(xtop.xcore.limh)", "v(xtop.xcore.liml)")
 
 
 class Run:
@@ -25,19 +28,23 @@ class Run:
     def __init__(self):
         self.figures, self.doubts = {}, []
 
-    def check(self, function, *arguments):
+    def check(self, function, *arguments, where=""):
         try:
             return function(*arguments)
         except measure.Unsettled as error:
-            self.doubts.append(str(error))
+            self.doubts.append(f"{where}{error}")
 
 
-def load(folder, name):
+def load(folder, name, limits=True):
     vectors = raw.read(Path(folder) / name)
-    wanted = ("v(vout)", "v(pen)", "v(clk)", "v(vinsrc)")
+    wanted = ("v(vout)", "v(pen)", "v(clk)", "v(vinsrc)") + (LIMITS if limits else ())
     if missing := [key for key in wanted if key not in vectors]:
         raise measure.MeasureError(f"{name} lacks {', '.join(missing)}")
     return vectors
+
+
+def trips(w):
+    return measure.limit_trips(w["time"], w["v(clk)"], *(w[key] for key in LIMITS))
 
 
 def setpoint(w, at):
@@ -45,50 +52,69 @@ def setpoint(w, at):
 
 
 def startup(folder, run):
-    w = load(folder, "startup.raw")
+    # every decision from RUN until the output is within FAR_BELOW of its set point must pump
+    w = load(folder, "startup.raw", limits=False)
     t, vout = w["time"], w["v(vout)"]
     enable = measure.edges(t, w["v(en)"])
     if len(enable) != 1:
         raise measure.MeasureError(f"EN rose {len(enable)} times")
-    final = measure.final_mean(t, vout)
+    if "v(xtop.run)" not in w:
+        raise measure.MeasureError("startup.raw lacks v(xtop.run)")
+    released = measure.edges(t, w["v(xtop.run)"])
+    near = measure.crossings(t, vout, setpoint(w, t[-1]) - FAR_BELOW)
+    if len(released) != 1 or len(near) == 0:
+        raise measure.MeasureError(f"RUN rose {len(released)} times, and the output came within {FAR_BELOW} V of its "
+                                   f"set point {len(near)} times")
     rises = measure.edges(t, w["v(pen)"])
+    final = measure.final_mean(t, vout, rises)
+    run.check(measure.check_final, t, vout, rises)
     settle = run.check(measure.settle_time, t, vout, rises, enable[0], final, STARTUP_BAND)
-    run.figures |= {"error_mv": 1e3 * (final - setpoint(w, t[-1])), "mean_v": final, "pp_mv": 1e3 * measure.ripple(t, vout)}
+    run.figures |= {"error_mv": 1e3 * (final - setpoint(w, t[-1])), "mean_v": final, "pp_mv": 1e3 * measure.ripple(t, vout),
+                    "pumping_pct": 100 * measure.pumping_share(t, w["v(clk)"], w["v(pen)"], released[0], near[0])}
     if settle is not None:
         run.figures["settle_us"] = 1e6 * settle
 
 
 def ripple(folder, run):
+    # the final window's halves cover the ripple window, so they show that the ripple was taken on a settled run
     w = load(folder, "ripple.raw")
     t, vout = w["time"], w["v(vout)"]
-    start = t[-1] - RIPPLE_WINDOW
-    run.check(measure.check_settled, t, vout, measure.edges(t, w["v(pen)"]), start)
+    rises = measure.edges(t, w["v(pen)"])
+    run.check(measure.check_final, t, vout, rises, RIPPLE_WINDOW)
     supply = -(w["i(vdd)"] + w["i(vddio)"])
-    run.figures |= {"pp_mv": 1e3 * measure.ripple(t, vout, RIPPLE_WINDOW), "mean_v": measure.window_mean(t, vout, start, t[-1]),
-                    "iq_ua": 1e6 * measure.window_mean(t, supply, start, t[-1])}
+    run.figures |= {"pp_mv": 1e3 * measure.ripple(t, vout, RIPPLE_WINDOW),
+                    "mean_v": measure.final_mean(t, vout, rises, RIPPLE_WINDOW),
+                    "iq_ua": 1e6 * measure.window_mean(t, supply, t[-1] - RIPPLE_WINDOW, t[-1]), "limit_trips": trips(w)}
 
 
 def step_run(folder, name, run):
+    """(settle time or None, limit trips) of one step run."""
     w = load(folder, name)
     t, vout = w["time"], w["v(vout)"]
     vin = w["v(vinsrc)"]
     steps = measure.crossings(t, vin, (vin.min() + vin.max()) / 2)
     if len(steps) != 1:
         raise measure.MeasureError(f"{name}: VIN stepped {len(steps)} times")
-    if t[-1] - measure.FINAL_WINDOW - steps[0] < 3.5e-6:
-        raise measure.MeasureError(f"{name}: the final window opens less than 3.5 us after the step")
     rises = measure.edges(t, w["v(pen)"])
-    run.check(measure.check_settled, t, vout, rises, steps[0])
-    run.check(measure.check_final, t, vout)
-    final = measure.final_mean(t, vout)
-    return run.check(measure.settle_time, t, vout, rises, steps[0], final, STEP_BAND)
+    try:
+        bounds, _ = measure.final_window(t, rises, measure.FINAL_WINDOW, vout)
+    except measure.Unsettled:
+        bounds = measure.fixed_windows(rises, 2, measure.FINAL_WINDOW / 2)
+    if bounds is None or bounds[0] - steps[0] < STEP_FINAL_DELAY:
+        raise measure.MeasureError(f"{name}: the final window does not open {STEP_FINAL_DELAY * 1e6:.1f} us after the step")
+    run.check(measure.check_settled, t, vout, rises, steps[0], where=f"{name}: ")
+    run.check(measure.check_final, t, vout, rises, where=f"{name}: ")
+    final = measure.final_mean(t, vout, rises)
+    return run.check(measure.settle_time, t, vout, rises, steps[0], final, STEP_BAND, where=f"{name}: "), trips(w)
 
 
 def step(folder, run):
-    times = [step_run(folder, f"step{index}.raw", run) for index in range(4)]
+    results = [step_run(folder, f"step{index}.raw", run) for index in range(4)]
+    times = [time for time, _ in results]
     run.figures |= {f"settle{index}_us": 1e6 * value for index, value in enumerate(times) if value is not None}
     if None not in times:
         run.figures |= {"settle_us": 1e6 * max(times), "mean_settle_us": 1e6 * float(np.mean(times))}
+    run.figures["limit_trips"] = sum(count for _, count in results)
 
 
 def pull(folder, run):
@@ -98,9 +124,10 @@ def pull(folder, run):
     if len(starts) != 1:
         raise measure.MeasureError(f"the pull started {len(starts)} times")
     run.check(measure.check_settled, t, vout, measure.edges(t, pen), starts[0])
-    run.check(measure.idle_before, t, pen, starts[0], measure.threshold(pen))
+    run.check(measure.fell_before, t, pen, starts[0])
     target = setpoint(w, starts[0]) - PULL_DEPTH
     run.figures["reenable_cycles"] = measure.reenable_cycles(t, vout, w["v(xtop.ph1)"], w["v(clk)"], target, starts[0])
+    run.figures["limit_trips"] = trips(w)
 
 
 def stress_figures(folder, run):

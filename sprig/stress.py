@@ -1,16 +1,20 @@
-"""Device voltages against their ratings, through the stress bench's two runs.
+"""Device voltages against their ratings, through the stress bench's one run.
 
 The device list is the flattened netlist that the run simulated (the deck with its subcircuits and the cells), so
 every g5v0d10v5 transistor with its well, every MIM capacitor, every junction diode and every 1.8 V transistor is held
-to its rating.
+to its rating. A 1.8 V pair may pass 1.98 V at a switching edge for less than 1 ns if it stays at or under 2.2 V;
+such excursions are left out of its share and counted apart.
+
+Run as `python3 -m sprig.stress saves` to print the deck's .save lines for the current cells.
 """
 
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import raw
+from . import measure, raw
 
 # ratings in volts: gate to any terminal, and drain, source, body among themselves
 HIGH_VOLTAGE = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5$", re.I)
@@ -18,18 +22,39 @@ LOW_VOLTAGE = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$", re.I)
 MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]$", re.I)
 DIODE = re.compile(r"sky130_fd_pr__(model__parasitic__)?diode_\w+$", re.I)
 GATE_LIMIT, JUNCTION_LIMIT, MIM_LIMIT, CORE_LIMIT = 5.5, 10.5, 5.0, 1.98
-RUNS = ("stress_step.raw", "stress_en.raw")
+
+# the edge allowance of 1.8 V devices, whose rating is also the highest VDD
+EDGE_LIMIT, EDGE_TIME = 2.2, 1e-9
+
+# Pair voltages are read to the nearest mV, inside the solver's own tolerance (reltol 1e-3, 2 mV at 2 V). A node held
+# at VDD = 1.98 V otherwise reads a few uV over its rating, and one long excursion then swallows every edge on it.
+RESOLUTION = 1e-3
+
+RUN = "stress.raw"
+GROUPS = ("hv", "mim", "core", "diode")
+
+# events: before EN falls and at the end of the run the output must sit within STEADY_BAND of 10 VIN, with the pump
+# idle for at least one clock period, over the last STEADY_WINDOW
+STEADY_WINDOW = 0.3e-6
+STEADY_BAND = 0.3
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 class StressError(Exception):
-    """The netlist or a waveform can't give every device's voltages."""
+    """The netlist or a waveform can't give every device's voltages, or the run missed its events."""
+
+
+def strip(text):
+    """The netlist without ngspice's inline `$` comments and with continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    return "\n".join(re.sub(r"\s\$.*$", "", line) for line in text.split("\n"))
 
 
 def subcircuits(text):
     """{name: (ports, [(instance, nodes, model)])} of every .subckt, and the top-level instances under ''."""
     found, inside = {"": ([], [])}, [""]
-    text = re.sub(r"\n\+", " ", text)
-    for line in text.split("\n"):
+    for line in strip(text).split("\n"):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -108,11 +133,70 @@ def kind(model):
     return "other"
 
 
+def rated_nodes(listed):
+    """Every node that a rated pair of the device list reads, ground left out."""
+    return sorted({node for _, model, nodes in listed for pair in pairs(model, nodes) for node in pair[:2]} - {"0", "gnd"})
+
+
+def excursions(t, swing, level):
+    """[(first, last, start, stop)] of each run of samples above level, with the crossing times interpolated.
+
+    A run that is still above level at either end of the waveform gets an infinite length there, since its length
+    is not known.
+    """
+    above = swing > level
+    if not above.any():
+        return []
+    change = np.flatnonzero(np.diff(above.astype(np.int8)))
+    firsts = list(change[~above[change]] + 1)
+    lasts = list(change[above[change]])
+    if above[0]:
+        firsts.insert(0, 0)
+    if above[-1]:
+        lasts.append(len(swing) - 1)
+    found = []
+    for first, last in zip(firsts, lasts):
+        if first == 0:
+            start = -np.inf
+        else:
+            share = (level - swing[first - 1]) / (swing[first] - swing[first - 1])
+            start = t[first - 1] + share * (t[first] - t[first - 1])
+        if last == len(swing) - 1:
+            stop = np.inf
+        else:
+            share = (swing[last] - level) / (swing[last] - swing[last + 1])
+            stop = t[last] + share * (t[last + 1] - t[last])
+        found.append((first, last, start, stop))
+    return found
+
+
+def judge(t, swing, limit, core):
+    """(share in %, [(peak, length)] of the allowed edges) of one pair, read to RESOLUTION.
+
+    For a 1.8 V pair, each excursion above the rating that stays at or under EDGE_LIMIT and lasts less than
+    EDGE_TIME is allowed: its samples are left out of the share and it is returned apart.
+    """
+    steps = np.round(np.asarray(swing) / RESOLUTION)
+    rating = round(limit / RESOLUTION)
+    if not core:
+        return 100 * float(np.max(steps)) / rating, []
+    counted = np.ones(len(steps), dtype=bool)
+    allowed = []
+    for first, last, start, stop in excursions(t, steps, rating):
+        peak = float(np.max(steps[first:last + 1]))
+        if peak <= round(EDGE_LIMIT / RESOLUTION) and stop - start < EDGE_TIME:
+            counted[first:last + 1] = False
+            allowed.append((peak * RESOLUTION, stop - start))
+    return 100 * float(np.max(steps[counted])) / rating, allowed
+
+
 def shares(vectors, listed):
-    """{device path: (share in %, pair)} over one run."""
+    """{device path: (share in %, pair, [(peak, length)] of allowed edges)} over one run."""
+    t = vectors["time"]
+
     def voltage(node):
         if node in ("0", "gnd"):
-            return 0.0
+            return np.zeros(len(t))
         key = f"v({node})"
         if key not in vectors:
             raise StressError(f"the run saved no {key}")
@@ -120,39 +204,119 @@ def shares(vectors, listed):
 
     result = {}
     for path, model, nodes in listed:
-        worst = (0.0, "")
+        worst, edges = (0.0, ""), []
+        core = kind(model) == "core"
         for a, b, limit in pairs(model, nodes):
-            swing = np.max(np.abs(voltage(a) - voltage(b)))
-            worst = max(worst, (100 * float(swing) / limit, f"{a} to {b}"))
-        result[path] = worst
+            share, allowed = judge(t, np.abs(voltage(a) - voltage(b)), limit, core)
+            worst = max(worst, (share, f"{a} to {b}"))
+            edges += allowed
+        result[path] = (worst[0], worst[1], edges)
     return result
 
 
-def post(folder):
+def steady(t, vout, pen, end, target, what):
+    """Raise StressError unless the output regulates at its target over the window that ends at end.
+
+    A slewing or recovering output pumps in every clock period, so an idle period shows that the loop regulates.
+    """
+    start = end - STEADY_WINDOW
+    mean = measure.window_mean(t, vout, start, end)
+    inside = np.concatenate([[start], t[(t > start) & (t < end)], [end]])
+    low = np.interp(inside, t, pen) < measure.threshold(pen)
+    idle = float(np.sum(np.diff(inside)[low[:-1] & low[1:]]))
+    if abs(mean - target) > STEADY_BAND or idle < measure.CLOCK_PERIOD:
+        raise StressError(f"{what}: over {STEADY_WINDOW * 1e6:.1f} us before {end * 1e6:.2f} us the output averaged "
+                          f"{mean:.3f} V against a target of {target:.2f} V, and PEN was low for {idle * 1e9:.0f} ns")
+    return mean
+
+
+def events(vectors):
+    """Figures of the full-scale step and the EN restart; raise StressError where the run misses either."""
+    for key in ("v(vout)", "v(vin)", "v(en)", "v(pen)"):
+        if key not in vectors:
+            raise StressError(f"the run saved no {key}")
+    t, vout, vin, en, pen = (vectors[key] for key in ("time", "v(vout)", "v(vin)", "v(en)", "v(pen)"))
+    steps = measure.crossings(t, vin, (vin.min() + vin.max()) / 2)
+    level = (en.min() + en.max()) / 2
+    falls, rises = measure.crossings(t, en, level, rising=False), measure.crossings(t, en, level)
+    if len(steps) != 1 or len(falls) != 1 or len(rises) != 1 or not steps[0] < falls[0] < rises[0]:
+        raise StressError(f"the run holds {len(steps)} VIN steps, {len(falls)} EN falls and {len(rises)} EN rises, "
+                          "where one step, then EN low and high again, are needed")
+    target = 10 * float(vin[-1])
+    figures = {"vin_v": float(vin[-1])}
+    figures["settled_v"] = steady(t, vout, pen, falls[0], target, "before EN fell")
+    figures["final_v"] = steady(t, vout, pen, t[-1], target, "at the end of the run")
+    during = (t >= steps[0]) & (t <= falls[0])
+    after = t >= rises[0]
+    figures["step_peak_v"] = float(np.max(vout[during]))
+    figures["restart_peak_v"] = float(np.max(vout[after]))
+    figures["vout_peak_v"] = float(np.max(vout))
+    return figures
+
+
+def netlist(folder):
     folder = Path(folder)
     text = "\n".join((folder / name).read_text(errors="replace") for name in ("cells.spice", "run.sp") if (folder / name).exists())
     if not text:
         raise StressError(f"{folder} holds neither cells.spice nor run.sp")
-    listed = devices(text)
+    return text
+
+
+def post(folder):
+    listed = devices(netlist(folder))
     counts = {}
     for _, model, _ in listed:
         counts[kind(model)] = counts.get(kind(model), 0) + 1
     for needed in ("hv", "mim", "core"):
         if not counts.get(needed):
             raise StressError(f"the netlist lists no {needed} device")
-    figures, worst = {}, (0.0, "", "")
-    for name in RUNS:
-        vectors = raw.read(folder / name)
-        found = shares(vectors, listed)
-        path, (share, pair) = max(found.items(), key=lambda item: item[1][0])
-        print(f"* {name}: worst {share:.1f} % at {path} ({pair})")
-        worst = max(worst, (share, path, pair))
-        figures[f"{name.split('.')[0].split('_')[1]}_pct"] = share
-        figures[f"{name.split('.')[0].split('_')[1]}_vout_peak_v"] = float(np.max(vectors["v(vout)"]))
-        for group in ("hv", "mim", "core", "diode"):
-            members = [found[path][0] for path, model, _ in listed if kind(model) == group]
-            if members:
-                figures[f"{group}_pct"] = max(figures.get(f"{group}_pct", 0.0), max(members))
-    figures["worst_pct"] = worst[0]
+    vectors = raw.read(Path(folder) / RUN)
+    found = shares(vectors, listed)
+    path, (share, pair, _) = max(found.items(), key=lambda item: item[1][0])
+    print(f"* worst {share:.1f} % at {path} ({pair})")
+
+    figures = {"worst_pct": share}
+    for group in GROUPS:
+        members = [(found[path][0], path) for path, model, _ in listed if kind(model) == group]
+        if members:
+            figures[f"{group}_pct"], where = max(members)
+            print(f"* {group}: {figures[f'{group}_pct']:.1f} % at {where} ({found[where][1]})")
+    edges = [(peak, length, path) for path, (_, _, allowed) in found.items() for peak, length in allowed]
+    figures["edge_devices"] = float(len({path for _, _, path in edges}))
+    if edges:
+        figures["edge_peak_v"] = max(edges)[0]
+        figures["edge_longest_ns"] = 1e9 * max(length for _, length, _ in edges)
+    figures |= events(vectors)
     figures |= {f"{group}_devices": float(count) for group, count in counts.items()}
     return figures
+
+
+def saves(text, width=116):
+    """The deck's .save lines: every rated node of the device list, and those that the events are read from."""
+    names = [f"v({node})" for node in sorted(set(rated_nodes(devices(text))) | {"vin", "en", "pen", "vout"})]
+    lines, line = [], ".save"
+    for name in names:
+        if len(line) + 1 + len(name) > width:
+            lines.append(line)
+            line = ".save"
+        line += " " + name
+    return lines + [line]
+
+
+def project_netlist(root=ROOT):
+    """The cells and the regulated benches' top-level instance, as the stress deck assembles them."""
+    parts = [path.read_text() for path in sorted((root / "cells").glob("*.spice"))]
+    return "\n".join(parts + [(root / "benches" / "regulated.inc").read_text()])
+
+
+def main(argv):
+    if argv != ["saves"]:
+        sys.exit("usage: python3 -m sprig.stress saves")
+    try:
+        print("\n".join(saves(project_netlist())))
+    except StressError as error:
+        sys.exit(f"stress: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -2,7 +2,8 @@
 
 The sample is simulated at 7 V and 27 C with code 8 (nominal supplies, the corner's process), the code is set from
 the known step of 0.4 % a code, and the set point is then checked at 5, 7 and 9 V at the corner's own temperature and
-supplies. Prints the untrimmed error, the code and the three trimmed errors in mV.
+supplies. Prints the untrimmed error, the code, the three trimmed errors in mV and the limit trips of the four runs.
+Each run lasts RUN_TIME, which must hold the final window of its limit cycle after the start from the staircase.
 """
 
 import os
@@ -16,7 +17,9 @@ from . import measure, raw
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.004
 NOMINAL = {"vdd": 1.8, "vddio": 3.3}
-RUN_TIME = 3e-6
+RUN_TIME = 2.5e-6
+LIMITS = ("v(xtop.xcore.limh)", "v(xtop.xcore.liml)")
+SAVED = " ".join(("v(vout)", "v(pen)", "v(clk)", "v(vinsrc)") + LIMITS)
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector")
 
 
@@ -54,9 +57,10 @@ def deck(header, netlist, vin, code):
         "ren ensrc en 1k",
         f'.include "{ROOT}/benches/regulated.inc"',
         ".control",
-        "save v(vout) v(pen) v(clk) v(vinsrc)",
-        f"tran 0.5n {RUN_TIME}",
-        "write run.raw v(vout) v(pen) v(clk) v(vinsrc)",
+        f"save {SAVED}",
+        f"tran 0.5n {RUN_TIME:.4g} 0 1n",
+        f"write run.raw {SAVED}",
+        f"shell env PYTHONPATH={ROOT} python3 -m sprig.cputime --ngspice",
         ".endc",
         ".end",
         "",
@@ -64,9 +68,9 @@ def deck(header, netlist, vin, code):
 
 
 def simulate(folder, name, text, doubts):
-    """Run one deck in its own folder and return the mean output over the final window.
+    """Run one deck in its own folder and return the mean output over its final window and its limit trips.
 
-    A run that was not settled before that window adds its reason to doubts, and its mean is still returned.
+    A run whose final window still moves adds its reason to doubts, and its figures are still returned.
     """
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
@@ -78,13 +82,16 @@ def simulate(folder, name, text, doubts):
         problem = FAILURES.search(log)
         raise TrimError(f"{name}: ngspice failed ({problem[0] if problem else f'exit {done.returncode}'}); see {place}/run.log")
     w = raw.read(place / "run.raw")
+    if missing := [key for key in SAVED.split() if key not in w]:
+        raise TrimError(f"{name}: run.raw lacks {', '.join(missing)}")
     t, vout = w["time"], w["v(vout)"]
     rises = measure.edges(t, w["v(pen)"])
     try:
-        measure.check_settled(t, vout, rises, t[-1] - measure.FINAL_WINDOW)
+        measure.check_final(t, vout, rises)
     except measure.Unsettled as error:
         doubts.append(f"{name}: {error}")
-    return measure.final_mean(t, vout)
+    trips = measure.limit_trips(t, w["v(clk)"], *(w[key] for key in LIMITS))
+    return measure.final_mean(t, vout, rises), trips
 
 
 def main():
@@ -97,12 +104,15 @@ def main():
     doubts = []
     try:
         trimming = header_at(header, temperature=27, supplies=NOMINAL)
-        untrimmed = 1e3 * (simulate(folder, "trim7", deck(trimming, netlist, 0.7, 8), doubts) - 7.0)
+        mean, trips = simulate(folder, "trim7", deck(trimming, netlist, 0.7, 8), doubts)
+        untrimmed = 1e3 * (mean - 7.0)
         code = code_for(untrimmed)
         figures = {"untrimmed_mv": untrimmed, "code": code}
         for volts in (5, 7, 9):
-            vin = volts / 10
-            figures[f"err{volts}_mv"] = 1e3 * (simulate(folder, f"check{volts}", deck(header, netlist, vin, code), doubts) - volts)
+            mean, count = simulate(folder, f"check{volts}", deck(header, netlist, volts / 10, code), doubts)
+            figures[f"err{volts}_mv"] = 1e3 * (mean - volts)
+            trips += count
+        figures["limit_trips"] = trips
     except (TrimError, raw.RawError, measure.MeasureError) as error:
         sys.exit(f"trim: {error}")
     mark = "* unsettled run: " if doubts else ""

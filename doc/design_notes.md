@@ -72,8 +72,33 @@ stress bench checks through the full-scale step and the EN start-up.
 - The OTA's offset under mismatch was 6.9 mV (sigma, 20 seeds at tt in a scratch run, not a bench). A 16/0.5 um input
   pair and a 4/1 um mirror give 4.8 mV. The bench that holds it to the 3 mV budget of the charge balance is not
   written yet.
+- The upper limit comparator fired at ff_hot with the integral state at +2 mV against its +55 mV threshold (ripple
+  bench, 2.925 us, eight trips in 4.5 us, a scratch rerun of the committed circuit with the comparator's nodes
+  saved). The strobe and the held-copy samplers overlapped: with CLKI's 0.15 ns edge the strobe reached 0.79 V while
+  the track switches were still half on, and the latch resolved against a 53 mV input. The strobe now comes from a
+  three-input nand of CLK, RUN and the samplers' inverted track signal, so the samplers open first. The same rerun
+  with the fixed comparator, the integral limit below and the driven VCM gave no trip and 161 mV of ripple (1 ns
+  step cap).
+- With 1 um by 0.15 um input pairs the comparator's offset was 22.5 and 12.5 mV in two mismatch samples (tt, a
+  scratch ramp bench of +/-25 mV). A 4/0.5 um lvt pair, a 1/0.2 um latch and a 1/0.35 um lvt latch pmos give 3.55,
+  5.05, 2.55, -2.45, 0.05, -1.45, -1.95 and -7.45 mV over seeds 1 to 8 (3.9 mV sigma). The decision then took
+  3.16 ns at ss_cold with the minimum strobe inverter (comparator block bench, 1 mV), and 2.91 ns with a 1/2 um strobe
+  driver and 0.84 um nor pull-downs.
+- A hold alone (Ci floating while the state is past a limit and the decision pushes it further) let the integral
+  state wind to +339 mV in the first cycles after RUN at tt, where the error is 0.8 V, and the output then climbed
+  0.5 V past 8 V before the hold released (start-up bench, VIN = 0.8 V, scratch run). The limit now holds and bleeds:
+  a tripped cycle floats Ci and shares its charge with Cr (three units, emptied in every phase 2), which takes a sixth
+  of the state. The same start-up then pumped in every cycle from RUN to arrival and peaked at 8.13 V.
 
 ## Bias, buffer and divider
+
+- VCM stood at 1.19 V before RUN and fell back to 0.90 V only at arrival (start-up bench, tt, VIN = 0.8 V, scratch
+  run of the committed circuit). The Cs top plates return to VCM in every phase 1, so the charge balance moves
+  Cs (VIN - VFB), about 160 fC a cycle, into the 120 kOhm ladder tap (3 uA). A single-stage follower from a separate
+  divider still let VCM rise 39 mV. A two-stage driver (5 uA first stage, 10 uA sinking output stage, 1 pF Miller
+  capacitor with its nulling resistor) holds the mean within 0.35 mV at tt and 0.53 mV at ff_hot under a 160 fC push
+  every cycle, with a 66 mV kick that settles within the phase (scratch bias bench). The ladder's middle node is the
+  driven VCM, so VLIMH and VLIML sit on it and moved 0.3 to 0.5 mV. The bias draws about 40 uA from VDD with it.
 
 - A 20 um long pull-up in the bias start-up fell outside the slow corner's model bins, which stopped the run. It is two
   16 um devices in series.
