@@ -14,11 +14,10 @@
 * the pump clocks idle, as the clock gate's level shifter has two operating points
 .ic v(xtop.ph1)=0 v(xtop.ph2)={vddio}
 
-* integrator at zero state, the comparators' latches low
+* integrator at zero state, and the comparators' latches low through their outputs, which are nets of the core in
+* the schematic and in the extracted layout alike
 .ic v(xtop.xcore.sum)={vdd/2} v(xtop.xcore.mid)={vdd/2} v(xtop.xcore.cib)={vdd/2} v(xtop.xcore.vint)={vdd/2}
-.ic v(xtop.xcore.xdecide.q)=0 v(xtop.xcore.xdecide.qb)={vdd}
-.ic v(xtop.xcore.xhigh.q)=0 v(xtop.xcore.xhigh.qb)={vdd}
-.ic v(xtop.xcore.xlow.q)=0 v(xtop.xcore.xlow.qb)={vdd}
+.ic v(pen)=0 v(xtop.xcore.limh)=0 v(xtop.xcore.liml)=0
 
 * RUN already high, and the clock gate's latch holding PEN low
 .ic v(xtop.xphases.sync1)={vdd} v(xtop.xphases.sync2)={vdd} v(xtop.xgate.held)=0

@@ -15,10 +15,11 @@ xsp INP track heldp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.
 xsn INN track heldn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xspp INP trackb heldp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsnp INN trackb heldn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 100 fF, about ten times the pair's gate, so that the regeneration's kick on the held copies stays a common
-* mode; with 15 fF the pair's unequal kick flipped decisions 27 mV from the threshold
-xcp heldp VSS sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xcn heldn VSS sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* 40 fF, three times the pair's gate. with 15 fF the pair's unequal kick on the copies flipped decisions 27 mV
+* from the threshold; with 100 fF the copies' charge, returned to CIB as they track again, moved the integral state
+* to -30 mV at ff_hot
+xcp heldp VSS sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+xcn heldn VSS sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
 
 * strongarm
 * lvt pair of 2 um2 each, for an offset near 4 mV sigma

@@ -351,7 +351,7 @@ proc comp {name inp inn out} {
 }
 
 # held-copy capacitor of a comparator, top plate on its net and bottom plate on VSS
-set heldcell [magic::gencell_makecell ${kit}cap_mim_m3_1 w 7.07 l 7.07]
+set heldcell [magic::gencell_makecell ${kit}cap_mim_m3_1 w 4.47 l 4.47]
 set heldplate [extent $heldcell "m3"]
 set heldcapm [extent $heldcell "mimcap"]
 set heldtop [extent $heldcell "mimcc"]

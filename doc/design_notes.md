@@ -135,14 +135,31 @@ stress bench checks through the full-scale step and the EN start-up.
 
 ### Limit cycle and the settled check
 
-The regulated output does not repeat each regulation cycle. At 8 V and tt the pump fires every third clock
-cycle, with a fourth idle cycle every seven or eight regulation cycles, and the cycle means of VOUT follow that
-pattern between about -31 and -2 mV of their average (ripple bench, tt, schematic). The step of this tone is about the
-droop of one idle clock cycle (10 uA and the divider on 20 pF, 28 mV), so it belongs to the gated pump at 20 MHz and
-not to one block. Two windows of 0.5 us differ by up to 15 mV, and the halves of a 1.5 us final window by up to
-11 mV, against the 5 mV that the settled check and the final-window check allow. Runs that fail these checks print
-their figures as comments and fail, and their rows stand in `signoff/pending`. A window that spans whole periods of
-the pattern would hold the same check, and is the next change to the measurement.
+The regulated output does not repeat each regulation cycle. With the first cut at 8 V and tt the pump fired every
+third clock with a fourth idle clock every seven or eight regulation cycles, and the cycle means followed that
+pattern over about 30 mV, so fixed 0.5 us windows failed the 5 mV settled check on steady runs. Every averaging
+window now spans whole periods of the PEN gap pattern, found from the run. Where the pattern does not repeat within
+1.25 us, each window is the shortest whole number of regulation cycles whose partial-period error stays under 2 mV,
+bounded by the peak-to-peak of the running sum of (cycle mean - mean) times cycle length over the windows, divided by
+the window's length.
+
+With the present loop the gap pattern rarely repeats. Scratch runs on the schematic (tmax 1 ns, 6 us from the
+staircase) gave gap sequences such as 3334333334334333 at 7 V, 3224322333323332 at 9 V and
+3422432342242424 at 8 V (all tt), with 0.5 us means that wander over about +/-9 mV. The bound then needs windows of several
+microseconds: a 9 us ripple run at tt still gave 2.21 mV with two 3.7 us windows. Three loops were tried, each at 7
+and 9 V (tt, 6 us, bound with two windows ending at 6 us):
+
+| attempt | Cs, Ci, Cz (units of 67 fF) | k_p, k_i | bound, 1.0 us windows, 7 / 9 V | bound, 1.5 us windows, 7 / 9 V |
+|---|---|---|---|---|
+| 1 | 3, 15, 1 | 3, 0.2 | 2.3 / 4.4 mV | 1.8 / 3.3 mV |
+| 2 | 2, 7, 1 | 2, 0.29 | 6.6 / 4.1 mV | 5.8 / 4.7 mV |
+| 3 | 3, 15, 0.75 | 4, 0.2 | 3.4 / 2.4 mV | 4.8 / 2.6 mV |
+
+None holds the bound with windows that fit the runs the CPU budget allows (trim 2 us, a program step 1.4 us before
+its step), and attempt 1 is kept. The rows whose runs fail the check (set point, program step, re-enable and, at
+some corners, ripple) stand in `signoff/pending` with the figures those runs printed. The limit cycle is set by the
+one-bit pump packet (75 to 145 mV on 20 pF against about 28 mV of droop a clock), so a finer packet, not the
+measurement, is the lever.
 
 ## Benches and simulation
 
