@@ -4,10 +4,11 @@ SEED ?= 4
 CORNERS := tt ss_cold ff_hot
 CONFIG := signoff/sprig.toml
 PACKAGES := numpy scipy pytest matplotlib
+GDS := build/layout/sprig_core.gds
 
 .PHONY: sim test signoff cpu trim error-budget stress-092
 
-sim:
+sim: $(GDS)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at vin=$(VIN)
 
 test:
@@ -15,18 +16,18 @@ test:
 	python3 -m pytest -q tests
 
 # the 7 V, 27 C trim of one mismatch sample, checked at 5, 7 and 9 V
-trim:
+trim: $(GDS)
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 1 --seed $(SEED)
 
-error-budget:
+error-budget: $(GDS)
 	python3 -m sprig.budget
 
 # the absolute maximum VIN at every corner, outside CI
-stress-092:
+stress-092: $(GDS)
 	status=0; for corner in $(CORNERS); do signoff sim $(CONFIG) stress --corner $$corner --at vin1=0.92 || status=1; done; \
 	exit $$status
 
-signoff:
+signoff: $(GDS)
 	signoff run $(CONFIG)
 
 cpu:
@@ -34,11 +35,11 @@ cpu:
 
 # drawn core: Magic draws it, signoff checks its DRC and LVS
 .PHONY: layout
-layout: build/layout/sprig_core.gds
+layout: $(GDS)
 	$(PYTHON_EXE) layout/png.py build/layout/sprig_core.gds doc/sprig_core_layout.png
 	signoff run signoff/core.toml --only drc,lvs
 
-build/layout/sprig_core.gds: layout/sprig_core.tcl
+$(GDS): layout/sprig_core.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sprig_core.tcl \

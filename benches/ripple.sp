@@ -8,7 +8,7 @@ ren ensrc en 1k
 
 .control
 save v(vout) v(pen) v(clk) v(vinsrc) i(vdd) i(vddio) v(xtop.xcore.limh) v(xtop.xcore.liml)
-tran 0.5n 9u 0 1n
+tran 0.5n 5u 0 1n
 write ripple.raw v(vout) v(pen) v(clk) v(vinsrc) i(vdd) i(vddio) v(xtop.xcore.limh) v(xtop.xcore.liml)
 shell env PYTHONPATH=$ROOT python3 -m sprig.cputime --ngspice
 .endc

@@ -1,14 +1,14 @@
 program step of VIN from 0.78 to 0.80 V at four instants over one regulation period
 .include ../cells/sprig_top.spice
-.param vdd=1.8 vddio=3.3 code=8 vin0=0.78 vin1=0.80 tstep=1.4u settle=3.5u final=1.2u
+.param vdd=1.8 vddio=3.3 code=8 vin0=0.78 vin1=0.80 tstep=1.2u
 vvin vinsrc 0 pwl(0 {vin0} {tstep} {vin0} {tstep+1n} {vin1})
 ven ensrc 0 {vdd}
 ren ensrc en 1k
 .include regulated.inc
 
 .control
-set base = 1.4u
-set tail = 4.7u
+set base = 1.2u
+set tail = 5.2u
 
 * the first step at a fixed instant; the regulation period before it places the other three a quarter apart
 foreach quarter 0 1 2 3

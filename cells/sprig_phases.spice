@@ -81,7 +81,7 @@ x2 master CLEARB masterb VDD VSS sprig_phases_nand
 x3 masterb masterfb VDD VSS sprig_phases_inv wn=0.42 wp=0.84
 x4 masterfb master CK CKB VDD VSS sprig_phases_pass
 x5 masterb slave CK CKB VDD VSS sprig_phases_pass
-x6 slave CLEAR Q VDD VSS sprig_phases_nor
+x6 CLEAR slave Q VDD VSS sprig_phases_nor
 x7 Q slavefb VDD VSS sprig_phases_inv wn=0.42 wp=0.84
 x8 slavefb slave CKB CK VDD VSS sprig_phases_pass
 Cw_master master VSS 0.5f

@@ -17,7 +17,7 @@ from . import measure, raw
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.004
 NOMINAL = {"vdd": 1.8, "vddio": 3.3}
-RUN_TIME = 2.0e-6
+RUN_TIME = 1.75e-6
 LIMITS = ("v(xtop.xcore.limh)", "v(xtop.xcore.liml)")
 SAVED = " ".join(("v(vout)", "v(pen)", "v(clk)", "v(vinsrc)") + LIMITS)
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector")
