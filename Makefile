@@ -45,3 +45,8 @@ $(GDS): layout/sprig_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sprig_core.tcl \
 		< /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# block benches at the crossings of the supply, temperature and passive ranges, outside CI
+.PHONY: crossings
+crossings: $(GDS)
+	signoff sim benches/crossings.toml pump clkgate comp scint divider phases buffer ota biasstart -j 2

@@ -33,7 +33,7 @@ bload vout 0 i = 10u * (1 - exp(-max(v(vout), 0) / 0.2))
 
 .control
 save v(vout) v(pen) v(clk) v(vinsrc) v(en) v(xtop.run)
-tran 0.5n 14u 0 1n uic
+tran 0.5n 18u 0 1n uic
 write startup.raw v(vout) v(pen) v(clk) v(vinsrc) v(en) v(xtop.run)
 shell env PYTHONPATH=$ROOT python3 -m sprig.cputime --ngspice
 .endc

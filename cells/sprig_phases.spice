@@ -34,7 +34,7 @@ x31 clkb clkbb VDD VSS sprig_phases_inv wn=0.42 wp=0.84
 x32 BIASOK sync1 clkb clkbb clear EN VDD VSS sprig_phases_flop
 x33 sync1 sync2 clkb clkbb clear EN VDD VSS sprig_phases_flop
 x34 sync2 runb VDD VSS sprig_phases_inv wn=0.84 wp=1.68
-x35 runb RUN VDD VSS sprig_phases_inv wn=1.5 wp=3
+x35 runb RUN VDD VSS sprig_phases_inv wn=6 wp=12 $ holds RUN within 20 mV of VDD against the core gates that it drives
 
 * wire loads
 Cw_clkb clkb VSS 3f
@@ -81,6 +81,8 @@ x2 master CLEARB masterb VDD VSS sprig_phases_nand
 x3 masterb masterfb VDD VSS sprig_phases_inv wn=0.42 wp=0.84
 x4 masterfb master CK CKB VDD VSS sprig_phases_pass
 x5 masterb slave CK CKB VDD VSS sprig_phases_pass
+* CLEAR on the outer pmos: it rises first, so the stack node follows Q down before the slave turns the inner one
+* off. In the other order the node was left floating at VDD and both gates kicked it to 2.07 V (ff_hot).
 x6 CLEAR slave Q VDD VSS sprig_phases_nor
 x7 Q slavefb VDD VSS sprig_phases_inv wn=0.42 wp=0.84
 x8 slavefb slave CKB CK VDD VSS sprig_phases_pass

@@ -119,15 +119,16 @@ Second review of the plan
    * - S3
      - The +/-50 mV integral limit had no circuit.
      - blocker
-     - As R2: two limit comparators and a reset switch across Ci. The reset acts on the first phase 1 after the
-       state leaves the window.
-     - ``stress`` row; block bench ``scint`` (``limit_mv``).
+     - Two limit comparators sense Ci's lower plate (CIB) against VCM +/- 50 mV. A tripped cycle holds the state
+       (Ci floats, phase 2's charge reaches Cz alone) and bleeds a sixth of it into Cr (C1 below).
+     - ``stress`` row; ``trips_*`` rows; block bench ``scint`` (``limit_mv``).
    * - S4
      - The set-point and re-enable rows were not assigned to the extracted core.
      - major
-     - The drawn core is not built. The core's configuration, with trim and pull run on the extracted
-       ``sprig_core`` inside ``sprig_top`` against the same limits, is an entry of ``signoff/pending``.
-     - Not built: ``core-layout`` in ``signoff/pending``.
+     - ``sprig_core`` is drawn (``layout/sprig_core.tcl``) and takes its children's place in
+       ``signoff/sprig.toml`` with its layout key, so trim, pull and every whole-circuit bench simulate it
+       extracted against the same limits.
+     - ``setpoint_*`` and ``reenable`` rows on the extracted core; ``reenable_core`` in ``signoff/core.toml``.
    * - S5
      - The program-step bench took its final mean before 3 us had passed, so a slow tail could pass the row.
      - major
@@ -219,8 +220,10 @@ Review of the first cut
      - The set-point and re-enable rows ask for the extracted core, but nothing assigned the extracted netlist to
        trim and pull.
      - major
-     - See the drawn core in ``doc/design_notes.md`` and ``signoff/pending``.
-     - ``reenable_core`` in ``signoff/core.toml``.
+     - ``sprig_core`` is drawn in Magic Tcl as one cell and replaces its children in ``signoff/sprig.toml``;
+       ``signoff/core.toml`` holds its DRC, LVS and ``reenable_core``, and a planted layout fault (the decision
+       comparator's inputs drawn crossed) that LVS catches.
+     - ``reenable_core``; the ``drc`` and ``lvs`` checks of ``signoff/core.toml``; its ``faults`` check.
    * - C6
      - The model's agreement must be measured on the same four step instants as the transistors.
      - major

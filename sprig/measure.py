@@ -102,7 +102,7 @@ def windows(pen_rises, anchor, count, least, period=CLOCK_PERIOD, t=None, v=None
     """
     rises = pen_rises[pen_rises <= anchor]
     if len(rises) < 2:
-        raise MeasureError(f"no whole regulation cycle ends before {anchor * 1e6:.3f} us")
+        raise Unsettled(f"no whole regulation cycle ends before {anchor * 1e6:.3f} us")
     found = repeat(gap_counts(rises, period), least, count, period)
     if found:
         cycles, periods = found
@@ -123,8 +123,9 @@ def windows(pen_rises, anchor, count, least, period=CLOCK_PERIOD, t=None, v=None
         best = min(best or (error, length), (error, length))
         length += period
     if best is None:
-        raise MeasureError(f"{count} windows of {least * 1e6:.2f} us do not fit between the first PEN rise at "
-                           f"{rises[0] * 1e6:.3f} us and {anchor * 1e6:.3f} us")
+        # too few PEN rises for the windows: the output is still climbing or the run is too short to judge it
+        raise Unsettled(f"{count} windows of {least * 1e6:.2f} us do not fit between the first PEN rise at "
+                        f"{rises[0] * 1e6:.3f} us and {anchor * 1e6:.3f} us")
     raise Unsettled(f"the gap pattern does not repeat within {PATTERN_LIMIT * 1e6:.2f} us before {anchor * 1e6:.3f} us, "
                     f"and no {count} windows that fit there keep the partial-period error under {PARTIAL_MV} mV (least "
                     f"{best[0] * 1e3:.2f} mV with {best[1] * 1e6:.2f} us windows)")
@@ -191,11 +192,15 @@ def final_window(t, pen_rises, least=FINAL_WINDOW, v=None):
 
 def final_mean(t, v, pen_rises, least=FINAL_WINDOW):
     """Mean over the final window. Where no window keeps the partial-period error in bound, the shortest final
-    window is used, and check_final, which every caller applies, fails the run."""
+    window is used (or the last `least` of the run, where even that does not fit), and check_final, which every
+    caller applies, fails the run."""
     try:
         bounds, _ = final_window(t, pen_rises, least, v)
     except Unsettled:
-        bounds = fixed_windows(pen_rises[pen_rises <= t[-1]], 2, least / 2)
+        rises = pen_rises[pen_rises <= t[-1]]
+        bounds = fixed_windows(rises, 2, least / 2) if len(rises) else None
+        if bounds is None:
+            bounds = [max(t[0], t[-1] - least), t[-1]]
     return window_mean(t, v, bounds[0], bounds[-1])
 
 

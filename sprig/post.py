@@ -96,23 +96,27 @@ def step_run(folder, name, run):
     if len(steps) != 1:
         raise measure.MeasureError(f"{name}: VIN stepped {len(steps)} times")
     rises = measure.edges(t, w["v(pen)"])
-    try:
-        bounds, _ = measure.final_window(t, rises, measure.FINAL_WINDOW, vout)
-    except measure.Unsettled:
-        bounds = measure.fixed_windows(rises, 2, measure.FINAL_WINDOW / 2)
-    if bounds is None or bounds[0] - steps[0] < STEP_FINAL_DELAY:
+    # a final window that opens too early would take the settling tail into the final mean, so the run is not
+    # judged; the shortest final window must still open late enough for the figures to be printed
+    shortest = measure.fixed_windows(rises, 2, measure.FINAL_WINDOW / 2)
+    if shortest is None or shortest[0] - steps[0] < STEP_FINAL_DELAY:
         raise measure.MeasureError(f"{name}: the final window does not open {STEP_FINAL_DELAY * 1e6:.1f} us after the step")
+    bounds = run.check(measure.final_window, t, rises, measure.FINAL_WINDOW, vout, where=f"{name}: ")
+    if bounds is not None and bounds[0][0] - steps[0] < STEP_FINAL_DELAY:
+        run.doubts.append(f"{name}: the final window that holds the partial-period error opens "
+                          f"{1e6 * (bounds[0][0] - steps[0]):.2f} us after the step, under {STEP_FINAL_DELAY * 1e6:.1f} us")
     run.check(measure.check_settled, t, vout, rises, steps[0], where=f"{name}: ")
     run.check(measure.check_final, t, vout, rises, where=f"{name}: ")
     final = measure.final_mean(t, vout, rises)
     return run.check(measure.settle_time, t, vout, rises, steps[0], final, STEP_BAND, where=f"{name}: "), trips(w)
 
 
-def step(folder, run):
-    results = [step_run(folder, f"step{index}.raw", run) for index in range(4)]
+def step(folder, run, count=4):
+    """The figures of the first count step runs; the worst and the mean come only with all four."""
+    results = [step_run(folder, f"step{index}.raw", run) for index in range(count)]
     times = [time for time, _ in results]
     run.figures |= {f"settle{index}_us": 1e6 * value for index, value in enumerate(times) if value is not None}
-    if None not in times:
+    if count == 4 and None not in times:
         run.figures |= {"settle_us": 1e6 * max(times), "mean_settle_us": 1e6 * float(np.mean(times))}
     run.figures["limit_trips"] = sum(count for _, count in results)
 

@@ -5,7 +5,7 @@ every g5v0d10v5 transistor with its well, every MIM capacitor, every junction di
 to its rating. A 1.8 V pair may pass 1.98 V at a switching edge for less than 1 ns if it stays at or under 2.2 V;
 such excursions are left out of its share and counted apart.
 
-Run as `python3 -m sprig.stress saves` to print the deck's .save lines for the current cells.
+`python3 -m sprig.stress saves LIST NETLIST...` writes the vectors that the run must save into LIST.
 """
 
 import re
@@ -37,9 +37,6 @@ GROUPS = ("hv", "mim", "core", "diode")
 # idle for at least one clock period, over the last STEADY_WINDOW
 STEADY_WINDOW = 0.3e-6
 STEADY_BAND = 0.3
-
-ROOT = Path(__file__).resolve().parent.parent
-
 
 class StressError(Exception):
     """The netlist or a waveform can't give every device's voltages, or the run missed its events."""
@@ -135,7 +132,8 @@ def kind(model):
 
 def rated_nodes(listed):
     """Every node that a rated pair of the device list reads, ground left out."""
-    return sorted({node for _, model, nodes in listed for pair in pairs(model, nodes) for node in pair[:2]} - {"0", "gnd"})
+    found = {node for _, model, nodes in listed for pair in pairs(model, nodes) for node in pair[:2]}
+    return sorted(found - {"0", "gnd"})
 
 
 def excursions(t, swing, level):
@@ -236,6 +234,9 @@ def events(vectors):
         if key not in vectors:
             raise StressError(f"the run saved no {key}")
     t, vout, vin, en, pen = (vectors[key] for key in ("time", "v(vout)", "v(vin)", "v(en)", "v(pen)"))
+    if np.ptp(vin) < 0.1 or np.ptp(en) < 0.5:
+        raise StressError(f"VIN moved {np.ptp(vin):.3f} V and EN {np.ptp(en):.3f} V, where a step and an EN restart "
+                          "are needed")
     steps = measure.crossings(t, vin, (vin.min() + vin.max()) / 2)
     level = (en.min() + en.max()) / 2
     falls, rises = measure.crossings(t, en, level, rising=False), measure.crossings(t, en, level)
@@ -291,31 +292,27 @@ def post(folder):
     return figures
 
 
-def saves(text, width=116):
-    """The deck's .save lines: every rated node of the device list, and those that the events are read from."""
-    names = [f"v({node})" for node in sorted(set(rated_nodes(devices(text))) | {"vin", "en", "pen", "vout"})]
-    lines, line = [], ".save"
-    for name in names:
-        if len(line) + 1 + len(name) > width:
-            lines.append(line)
-            line = ".save"
-        line += " " + name
-    return lines + [line]
-
-
-def project_netlist(root=ROOT):
-    """The cells and the regulated benches' top-level instance, as the stress deck assembles them."""
-    parts = [path.read_text() for path in sorted((root / "cells").glob("*.spice"))]
-    return "\n".join(parts + [(root / "benches" / "regulated.inc").read_text()])
+def saves(text):
+    """The vectors that the run must save: every rated node of the device list, and those that the events read."""
+    return [f"v({node})" for node in sorted(set(rated_nodes(devices(text))) | {"vin", "en", "pen", "vout"})]
 
 
 def main(argv):
-    if argv != ["saves"]:
-        sys.exit("usage: python3 -m sprig.stress saves")
+    """Write the vectors to save for the netlist in the files given into LIST, one a line.
+
+    The deck calls this on its own run folder before the run, so the list follows the netlist that is simulated,
+    an extracted core included. On a failure LIST names a vector that no circuit has, so that the run stops rather
+    than saving every node.
+    """
+    if len(argv) < 3 or argv[0] != "saves":
+        sys.exit("usage: python3 -m sprig.stress saves LIST NETLIST...")
+    listing = Path(argv[1])
     try:
-        print("\n".join(saves(project_netlist())))
-    except StressError as error:
+        names = saves("\n".join(Path(name).read_text(errors="replace") for name in argv[2:]))
+    except (OSError, StressError) as error:
+        listing.write_text("v(no_stress_device_list)\n")
         sys.exit(f"stress: {error}")
+    listing.write_text("\n".join(names) + "\n")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@
 The sample is simulated at 7 V and 27 C with code 8 (nominal supplies, the corner's process), the code is set from
 the known step of 0.4 % a code, and the set point is then checked at 5, 7 and 9 V at the corner's own temperature and
 supplies. Prints the untrimmed error, the code, the three trimmed errors in mV and the limit trips of the four runs.
-Each run lasts RUN_TIME, which must hold the final window of its limit cycle after the start from the staircase.
+Each run lasts RUN_TIME, which must hold the final window of its limit cycle after the start from the staircase. A run
+that fails the settled check fails the sample, and the runs after it are not simulated.
 """
 
 import os
@@ -17,7 +18,7 @@ from . import measure, raw
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.004
 NOMINAL = {"vdd": 1.8, "vddio": 3.3}
-RUN_TIME = 1.75e-6
+RUN_TIME = 2.4e-6
 LIMITS = ("v(xtop.xcore.limh)", "v(xtop.xcore.liml)")
 SAVED = " ".join(("v(vout)", "v(pen)", "v(clk)", "v(vinsrc)") + LIMITS)
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector")
@@ -45,21 +46,23 @@ def header_at(text, temperature=None, supplies=None):
     return text
 
 
-def deck(header, netlist, vin, code):
+def deck(header, netlist, vin, code, source=None, stop=RUN_TIME, title="trim run", wave="run.raw"):
+    """A regulated run on the staircase of VIN (source, a VIN source line, may step it). The extracted core in the
+    netlist comes first, so the schematic one that sprig_top.spice includes is ignored."""
     return "\n".join([
-        f"trim run at VIN = {vin} V, code {code}",
+        f"{title} at VIN = {vin} V, code {code}",
         header,
         f'.include "{netlist}"',
         f'.include "{ROOT}/cells/sprig_top.spice"',
         f".param code={code} vin0={vin}",
-        f"vvin vinsrc 0 {vin}",
+        source or f"vvin vinsrc 0 {vin}",
         "ven ensrc 0 {vdd}",
         "ren ensrc en 1k",
         f'.include "{ROOT}/benches/regulated.inc"',
         ".control",
         f"save {SAVED}",
-        f"tran 0.5n {RUN_TIME:.4g} 0 1n",
-        f"write run.raw {SAVED}",
+        f"tran 0.5n {stop:.4g} 0 1n",
+        f"write {wave} {SAVED}",
         f"shell env PYTHONPATH={ROOT} python3 -m sprig.cputime --ngspice",
         ".endc",
         ".end",
@@ -67,11 +70,8 @@ def deck(header, netlist, vin, code):
     ])
 
 
-def simulate(folder, name, text, doubts):
-    """Run one deck in its own folder and return the mean output over its final window and its limit trips.
-
-    A run whose final window still moves adds its reason to doubts, and its figures are still returned.
-    """
+def run(folder, name, text, wave="run.raw"):
+    """Simulate one deck in its own folder and return its waveform, which the deck writes to wave."""
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     (place / "run.sp").write_text(text)
@@ -81,9 +81,18 @@ def simulate(folder, name, text, doubts):
     if done.returncode != 0 or FAILURES.search(log):
         problem = FAILURES.search(log)
         raise TrimError(f"{name}: ngspice failed ({problem[0] if problem else f'exit {done.returncode}'}); see {place}/run.log")
-    w = raw.read(place / "run.raw")
+    w = raw.read(place / wave)
     if missing := [key for key in SAVED.split() if key not in w]:
-        raise TrimError(f"{name}: run.raw lacks {', '.join(missing)}")
+        raise TrimError(f"{name}: {wave} lacks {', '.join(missing)}")
+    return w
+
+
+def simulate(folder, name, text, doubts):
+    """Run one deck in its own folder and return the mean output over its final window and its limit trips.
+
+    A run whose final window still moves adds its reason to doubts, and its figures are still returned.
+    """
+    w = run(folder, name, text)
     t, vout = w["time"], w["v(vout)"]
     rises = measure.edges(t, w["v(pen)"])
     try:
@@ -108,7 +117,10 @@ def main():
         untrimmed = 1e3 * (mean - 7.0)
         code = code_for(untrimmed)
         figures = {"untrimmed_mv": untrimmed, "code": code}
+        # an unsettled run already fails the sample, so the checks after it are not simulated
         for volts in (5, 7, 9):
+            if doubts:
+                break
             mean, count = simulate(folder, f"check{volts}", deck(header, netlist, volts / 10, code), doubts)
             figures[f"err{volts}_mv"] = 1e3 * (mean - volts)
             trips += count

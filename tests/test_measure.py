@@ -257,3 +257,14 @@ def test_a_wandering_pattern_that_never_repeats_fails_as_unsettled():
     rises = measure.edges(t, pen)
     with pytest.raises(measure.Unsettled):
         measure.check_settled(t, vout, rises, 6.0e-6)
+
+
+def test_a_run_with_too_few_pen_rises_is_unsettled_and_still_gives_a_mean():
+    # PEN stays high while the output climbs, so no pair of final windows fits
+    t = np.linspace(0, 3e-6, 3001)
+    vout = 7.0 + 0.1 * t / 3e-6
+    pen = np.where((t > 0.1e-6) & (t < 2.9e-6), 1.8, 0.0)
+    rises = measure.edges(t, pen)
+    with pytest.raises(measure.Unsettled):
+        measure.check_final(t, vout, rises)
+    assert measure.final_mean(t, vout, rises) == pytest.approx(7.0 + 0.1 * 2.25 / 3, abs=1e-6)

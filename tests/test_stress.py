@@ -51,9 +51,11 @@ def run(first_gap, second_gap, end=END, restart=True):
     """
     t = np.arange(0, end + 1e-9, 5e-9)
     vin = np.where(t < STEP, 0.5, 0.9)
-    en = np.where((t >= FALL) & (t < RISE), 0.0, 1.8) if restart else np.where(t >= FALL, 0.0, 1.8)
-    vout = np.interp(t, [0, STEP, 2e-6, FALL, RISE, 5.5e-6, end], [5, 5, 9, 9, 8.2, 9, 9])
-    if not restart:
+    if restart:
+        en = np.where((t >= FALL) & (t < RISE), 0.0, 1.8)
+        vout = np.interp(t, [0, STEP, 2e-6, FALL, RISE, 5.5e-6, end], [5, 5, 9, 9, 8.2, 9, 9])
+    else:
+        en = np.where(t >= FALL, 0.0, 1.8)
         vout = np.interp(t, [0, STEP, 2e-6, FALL, end], [5, 5, 9, 9, 9 - 0.6e6 * (end - FALL)])
     gap = np.where(t < FALL, first_gap, second_gap)
     # the pump runs every cycle while the output climbs, idles one cycle in three at 9 V and stops while EN is low
@@ -64,9 +66,10 @@ def run(first_gap, second_gap, end=END, restart=True):
 
 
 def excursion(peak, length, start=2e-9, base=1.0, end=6e-9):
-    """A pair's swing that rises from base, passes 1.98 V at start, holds peak and falls back through 1.98 V after length."""
+    """A pair's swing that rises from base, passes 1.98 V at start, holds peak and falls back after length."""
     edge = 20e-12
-    t = np.array([0, start - edge, start, start + edge, start + length - edge, start + length, start + length + edge, end])
+    stop = start + length
+    t = np.array([0, start - edge, start, start + edge, stop - edge, stop, stop + edge, end])
     v = np.array([base, base, stress.CORE_LIMIT, peak, peak, stress.CORE_LIMIT, base, base])
     return t, v
 
@@ -134,7 +137,7 @@ def with_spike(vectors, node, at, length, depth):
     edge = 20e-12
     extra = np.array([at - edge, at, at + length, at + length + edge])
     t = np.union1d(vectors["time"], extra)
-    result = {"time": t} | {key: np.interp(t, vectors["time"], value) for key, value in vectors.items() if key != "time"}
+    result = {key: np.interp(t, vectors["time"], value) for key, value in vectors.items()}
     result[node] = result[node] - np.where((t >= at) & (t <= at + length), depth, 0.0)
     return result
 
@@ -215,9 +218,16 @@ def test_a_netlist_without_high_voltage_devices_fails(case):
         stress.post(case)
 
 
-def test_the_deck_saves_every_rated_node_of_the_cells():
-    deck = (stress.ROOT / "benches" / "stress.sp").read_text()
-    saved = {word for line in deck.splitlines() if line.startswith(".save") for word in line.split()[1:]}
-    needed = {word for line in stress.saves(stress.project_netlist()) for word in line.split()[1:]}
-    assert needed - saved == set()
-    assert saved - needed == set()
+def test_the_save_list_holds_every_rated_node_and_the_event_signals(case):
+    (case / "run.sp").write_text(NETLIST)
+    stress.main(["saves", str(case / "stress.saves"), str(case / "run.sp")])
+    assert (case / "stress.saves").read_text().split() == [
+        "v(en)", "v(pen)", "v(vdd)", "v(vin)", "v(vout)", "v(xtop.mid)", "v(xtop.xb.out)"]
+
+
+def test_a_save_list_that_cannot_be_made_stops_the_run(case):
+    (case / "run.sp").write_text(NETLIST.replace(".subckt sprig_b", ".subckt sprig_c"))
+    with pytest.raises(SystemExit) as stop:
+        stress.main(["saves", str(case / "stress.saves"), str(case / "run.sp")])
+    assert "sprig_b" in str(stop.value.code)
+    assert (case / "stress.saves").read_text().split() == ["v(no_stress_device_list)"]

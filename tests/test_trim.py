@@ -113,6 +113,9 @@ def test_trim_prints_an_unsettled_run_as_comments_and_fails(signoff, monkeypatch
     assert "final window" in str(stop.value.code)
     lines = capsys.readouterr().out.splitlines()
     assert lines and all(line.startswith("* unsettled run: ") for line in lines)
+    # the unsettled 7 V run fails the sample, so no check run follows it
+    assert (signoff / "trim7").is_dir() and not (signoff / "check5").exists()
+    assert not any("err5_mv" in line for line in lines)
 
 
 def test_trim_fails_without_the_limit_outputs(signoff, monkeypatch):

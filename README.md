@@ -23,28 +23,21 @@ pumps.
 
 ## Results
 
-All figures below come from one `signoff run signoff/sprig.toml` of this design, on the schematic (no layout is
-drawn yet), at the corners tt (27 C, 1.8/3.3 V), ss_cold (-30 C, 1.62/3.0 V, res and cap low) and ff_hot (100 C,
-1.98/3.6 V, res and cap high). A row whose runs failed the settled check is not measured; the figures those runs
-printed are given in `signoff/pending` and marked unsettled here.
+The figures below come from one `signoff run signoff/sprig.toml` and one `signoff run signoff/core.toml` of this
+design (RESULTS_RUN), at the corners tt (27 C, 1.8/3.3 V), ss_cold (-30 C, 1.62/3.0 V, res and cap low) and ff_hot
+(100 C, 1.98/3.6 V, res and cap high). Every whole-circuit bench simulates the extracted layout of `sprig_core` with
+the schematics of the other blocks; the block benches are schematic. A row whose runs failed the settled check is not
+measured, and the figures those runs printed are marked unsettled here and given in `signoff/pending`.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| untrimmed output after start-up at VIN = 0.7 V (function_tt) | +/-150 mV | -6.4 mV | tt | met |
-| start-up settling from EN (function) | 20 us | 11.9 us | ff_hot (7.2 at tt, 10.7 at ss_cold) | met |
-| quiescent current, VDD and VDDIO | 400 uA | 170 uA | tt | met |
-| ripple at 8 V | 300 mV | 339 mV | ff_hot (103 at tt, 91 at ss_cold) | missed |
-| program step 0.78 to 0.80 V, worst of four | 3 us | 1.09 and 1.29 us, unsettled | tt, ss_cold | not measured |
-| re-enable after a 100 mV pull | 3 cycles | 1.42 cycles | tt (1.42 and 1.40 unsettled at ss_cold and ff_hot) | not measured at two corners |
-| set point after the 7 V trim, 5/7/9 V | +/-100 mV | -28 to +21 mV, unsettled (`signoff sim ... trim --corner tt --samples 2 --seed 4`) | tt | not measured |
-| device stress through the full-scale step and EN start-up | 100 % | 188 % | ff_hot (126 at tt, 113 at ss_cold) | missed |
-| buffer phase margin, vtap 0.5 and 0.9 V | 55 deg | 67.1 deg | tt, vtap 0.5 | met |
-| OTA phase margin, phase 1 | 60 deg | 70.4 deg | ss_cold | met |
-| OTA phase margin, phase 2 | 60 deg | 87.6 deg | ff_hot | met |
-| bias start-up | 5 us | 0.10 us | ss_cold | met |
+RESULTS_TABLE
 
-The model, READY and its flow are not built, so their rows (fullscale_model, model_agreement, ready_*) are not
-measured. The verdict of that run was SIGNOFF OPEN, with every miss listed in `signoff/pending`.
+The drawn core passes DRC (KLayout and Magic, 0 errors) and LVS, 13,398 um2 with 1,670 fF of wiring. The model,
+READY and its flow are not built, so their rows are not measured. The verdict of that run was SIGNOFF OPEN, with
+every unmet item listed in `signoff/pending`.
+
+The set-point, program-step, re-enable, ripple and start-up rows are not measured because their runs fail the settled
+check: the pump's limit cycle does not repeat within 1.25 us, and the windows that hold its partial-period error
+under 2 mV are longer than the runs that the CPU budget allows (`doc/design_notes.md`, limit cycle).
 
 ## Setting up
 
@@ -55,7 +48,19 @@ make sim      # a start-up transient at CORNER=tt VIN=0.8: mean output, ripple a
 make test     # the measurement code's tests
 ```
 
-`make sim CORNER=ss_cold VIN=0.5` picks another corner of `signoff/sprig.limits.toml` and set point.
+`make sim CORNER=ss_cold VIN=0.5` picks another corner of `signoff/sprig.limits.toml` and set point. The first
+target that needs the extracted core draws it with Magic.
+
+| target | what it does |
+|---|---|
+| `make sim` | start-up transient at CORNER and VIN |
+| `make test` | installs the Python packages and runs the tests of the measurement code |
+| `make trim SEED=4` | the 7 V, 27 C trim of mismatch sample 4: untrimmed error, code and the errors at 5, 7 and 9 V |
+| `make error-budget` | offset, ratio, ripple and drift terms at 9 V against the +/-100 mV row, each from a named run |
+| `make layout` | draws `sprig_core`, runs its DRC and LVS and writes `doc/sprig_core_layout.png` |
+| `make stress-092` | the stress bench at VIN = 0.92 V at every corner (recorded in `doc/design_notes.md`) |
+| `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges |
+| `make signoff` | the whole `signoff run` of `signoff/sprig.toml` |
 
 The project needs `signoff`, the sign-off tool of this design flow, which runs every bench at every corner and holds
 each figure to the specification (`signoff run signoff/sprig.toml`). Its last line is the verdict, and only
@@ -67,7 +72,8 @@ SIGNOFF PASS is signed off. What is not met or not built yet stands in `signoff/
 |---|---|
 | cells/ | one SPICE subcircuit for each block, `sprig_core` and `sprig_top` |
 | benches/ | ngspice testbenches; `regulated.inc` and `staircase.inc` start the regulated benches on their steady state |
-| sprig/ | the measurements of the whole-circuit benches, the trim bench, CPU accounting |
+| sprig/ | the measurements of the whole-circuit benches, the trim bench, the error budget, CPU accounting |
+| layout/ | the Magic Tcl of `sprig_core` and the script that draws its PNG |
 | tests/ | tests of the measurement code; `tests/faults/` holds the planted faults |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | the locked limits, the configurations of the whole circuit and of the drawn core, and the pending list |
+| doc/ | design review table, design notes and the layout plot |

@@ -119,6 +119,31 @@ stress bench checks through the full-scale step and the EN start-up.
 - The buffer's loop can't be opened inside a cell whose feedback is wired within it, so the amplifier is its own
   subcircuit (`sprig_buffer_amp`) with the inverting input brought out, and the ac bench opens the loop there.
 
+## Drawn core
+
+`layout/sprig_core.tcl` draws sprig_core in Magic from the kit's generators: a 5 by 5 array of MIM units (Cs on the
+centre column with its centroid on the array's, Ci around it, Cz, the two phase 1 load units, Cr and a dummy), then
+bands for the two limit comparators, the decision comparator, the OTA (input pair A A B B B B A A between shorted
+dummies) and the switches and logic. SUM, MID, CIB and the floating plates keep an empty track on each side. `make
+layout` gives 0 DRC errors (KLayout and Magic), an LVS match, 13,398 um2 and 1,670 fF of wiring.
+
+- The extracted core gave no PEN within 5 cycles at tt: a phase track beside the floating Cs top plate coupled 2 fF
+  more of P2E than of P2EB onto it, more charge than a 10 mV error gives. Empty tracks beside the integrator nets and
+  the floating plates fixed it.
+- The extracted core failed corepull at ss_cold while the schematic passed, because the decision comparator's wiring
+  was uneven between its two sides. The StrongARM is mirrored, with its sampler and latch input on each side.
+- The MIM unit's metal 5 vias broke the top plate's own contacts (36 Magic DRC errors); the vias sit on metal 4 tabs
+  above each plate.
+- The input pair's dummies with their gates on VSS were not dropped by LVS; they are shorted to the tail.
+- corepull on the bias block tested the bias start-up rather than the core (VCM 0.4 V at 460 ns after the driven VCM
+  came in), so the bench takes VCM, the limits and IBOTA from sources.
+- With 100 fF held copies the integral state sat at -30 mV at ff_hot, and corepull failed there with VFB 10 mV above
+  VIN; with 40 fF it is met at all three corners on the extracted core (0.52 to 0.55 cycles, `signoff sim
+  signoff/core.toml corepull`).
+- The comparator's wiring is still uneven between its sides (discp 5.2 fF against discn 3.9 fF, outp 11.7 fF against
+  outn 13.5 fF), likely a few mV of systematic offset. Magic adds about 77 fF between SUM and CIB and 14 fF between
+  MID and VINT, which lowers k_i by about 1 % and k_p by about 12 %.
+
 ## Whole circuit
 
 - The comparators sampled VINT through an NMOS switch alone. During start-up VINT sits near VDD, where that switch
@@ -182,19 +207,114 @@ measurement, is the lever.
 
 ## Run time
 
-Every figure here is wall time of single-threaded ngspice runs on the 8-core machine, from `python3 -m sprig.cputime`
-over the run folders, so it is CPU time as long as each run had a core.
+Each run's CPU time is the kernel's count for its ngspice process, which the control blocks print through `python3 -m
+sprig.cputime --ngspice`; `python3 -m sprig.cputime` adds them up over a signoff run's folders and prints the total,
+and `.ci/run` prints the sum over both configurations. Plain block decks without a control block are timed by the
+wall clock of their folder. The whole signoff run may cost at most 9,000 CPU seconds so that CI lands on two cores.
 
-| run | load | seconds per simulated us |
+The first cut spent 155 time points a clock cycle, 100 of them from the 0.5 ns print step that capped the time
+step. With a 1 ns cap (every whole-circuit transient now) a ripple run at tt took 4,686 points and 27,143 Newton
+iterations in 2 us (about 117 points a cycle: one a nanosecond between the clock edges, and some 38 in the 4.5 ns
+after each edge), and device evaluation took 73 of its 93 s. Solver options were tried on that run before anything
+went into every bench:
+
+| option | CPU | cycle means and ripple against the 1 ns cap alone |
 |---|---|---|
-| ripple bench at tt (4.5 us), `signoff run`, eight runs side by side | full | 49 |
-| the same bench, `signoff sim`, four runs side by side, sparse solver | half | 64 |
-| the same, KLU | half | 36 |
-| whole-circuit benches of the `signoff run`, all corners | full | 43 to 71 |
+| bypass = 1 | 8 % less | cycle means moved by up to 17 mV, ripple 126 against 127 mV |
+| reltol = 2e-3 | 16 % less | ripple 314 against 127 mV, rejected |
+| gear | more than twice as slow | stopped |
+| abstol = 1e-10, vntol = 1e-5 | 2 % fewer iterations | not kept |
 
-The architecture's budget of 15 CPU seconds per simulated microsecond is missed by a factor of three. The circuit
-has about 560 transistors and the run takes about 3,800 time points and 17,000 Newton iterations a microsecond,
-since every 50 ns cycle holds some twenty edges. The runs were shortened before anything else: ripple 4.5 us, pull
-about 2.5 us, trim four runs of 3 us, stress 12 and 8 us, start-up 18 us; the step bench keeps its four runs of
-5.1 us after the step, which the final-window check needs. The first whole `signoff run` took 41 minutes on 8 cores
-(12,200 CPU seconds, when the trim bench still stopped at its first unsettled run).
+None was kept. The bench lengths are set by the events and windows that each needs: stress one run of 18 us for
+both its events, the step bench a command bench that takes the regulation period from its first run and stops at the
+first unsettled run (7.3 us a run), trim 2.4 us a run and stopping at its first unsettled run, start-up 18 us, ripple
+5 us, pull about 2 us. Three attempts at the 9,000 s ceiling are recorded here: the 1 ns step cap, the solver options
+above, and the shorter and fail-fast runs.
+
+A whole `signoff run signoff/sprig.toml` of the extracted core with -j 6 on the 8-core machine, before the trim and
+step benches stopped at their first unsettled run and with its stress run stopped, took 11,569 CPU seconds: step
+4,424 s (four runs a corner), trim 3,022 s (23 of its runs), start-up 2,592 s, ripple 987 s, pull 426 s and the
+block benches 92 s. Runs with six to ten others beside them cost 57 to 82 CPU seconds a simulated microsecond
+(extracted core), against about 46 with four beside them, so the total depends on the machine's load. The CI run's
+own total is printed by `.ci/run`.
+
+## Crossings
+
+The sign-off corners pair the slow process with the lowest supplies and the fast process with the highest. The
+specification's ranges also allow the opposite pairings, and the kit's passives move apart from the transistors, so
+every block bench was run once more, outside CI, at the four corners of `benches/crossings.toml` (`make crossings`).
+Each of them differs from ss_cold or ff_hot in one respect.
+
+| corner | process | VDD | VDDIO | temperature | res and cap |
+|---|---|---|---|---|---|
+| ss_cold_hv | ss | 1.98 V | 3.6 V | -30 C | low |
+| ff_hot_lv | ff | 1.62 V | 3.0 V | 100 C | high |
+| ss_cold_rc_high | ss | 1.62 V | 3.0 V | -30 C | high |
+| ff_hot_rc_low | ff | 1.98 V | 3.6 V | 100 C | low |
+
+Every figure in the table comes from `signoff sim benches/crossings.toml` on the schematic, with the bench and corner
+of its row. Budgets are those of the Blocks table in SPRIG architecture. Every block worked at every crossing, and the
+rows judged there with the specification's limits (buffer_pm, ota_pm_phase1, ota_pm_phase2 and bias_startup) were
+met. Three budgets were missed. Offsets are taken without mismatch. The buffer's phase margins are at VTAP = 0.5 and
+0.9 V, its other figures at 0.5 V, where it draws most.
+
+| bench | corner | figures | budget |
+|---|---|---|---|
+| pump | ss_cold_hv | 31.1 uA at 9 V, packet 72.9 mV at 8 V, top node 10.39 V at 9 V | met |
+| pump | ff_hot_lv | 28.7 uA, 80.9 mV, 10.04 V | met |
+| pump | ss_cold_rc_high | 23.1 uA, 57.7 mV, 10.28 V | met |
+| pump | ff_hot_rc_low | 36.3 uA, 89.4 mV, 10.15 V | met |
+| clkgate | ss_cold_hv | CLK to PH1 2.40 ns, dead time 1.42 ns | met |
+| clkgate | ff_hot_lv | 2.98 ns, 1.91 ns | met |
+| clkgate | ss_cold_rc_high | 3.21 ns, 1.83 ns | met |
+| clkgate | ff_hot_rc_low | 2.40 ns, 1.55 ns | met |
+| comp | ss_cold_hv | decision 0.79 ns, offset 0.03 mV (the ramp's step is 0.1 mV), kickback 3.2 mV | met |
+| comp | ff_hot_lv | 0.91 ns, 0.03 mV, 9.7 mV | met |
+| comp | ss_cold_rc_high | 1.37 ns, 0.03 mV, 1.4 mV | met |
+| comp | ff_hot_rc_low | 0.62 ns, 0.03 mV, 13.9 mV | met |
+| scint | ss_cold_hv | k_i 0.198, k_p 3.49, offset at VFB 0.51 mV, limits +52.6 and -33.0 mV | met |
+| scint | ff_hot_lv | 0.205, 3.38, 0.43 mV, +50.5 and -40.3 mV | met |
+| scint | ss_cold_rc_high | 0.212, 3.39, 0.58 mV, +53.4 and -32.6 mV | met |
+| scint | ff_hot_rc_low | 0.206, 3.51, 0.56 mV, +51.2 and -40.9 mV | met |
+| divider | ss_cold_hv | ratio at code 8 +4 ppm, trim step 0.411 %, 2.38 uA at 9 V, 90 % of a step in 1.85 ns | met |
+| divider | ff_hot_lv | -61 ppm, 0.393 %, 1.56 uA, 2.55 ns | met |
+| divider | ss_cold_rc_high | -5 ppm, 0.406 %, 1.78 uA, 7.05 ns | met |
+| divider | ff_hot_rc_low | -37 ppm, 0.398 %, 2.08 uA, 1.85 ns | met |
+| phases | ss_cold_hv | non-overlap 0.85 ns, early phases 0.82 ns ahead, CLK to phase 1 2.51 ns, 21.6 uA | met |
+| phases | ff_hot_lv | 0.92 ns, 1.05 ns, 2.97 ns, 22.0 uA | met |
+| phases | ss_cold_rc_high | 1.62 ns, 1.40 ns, 4.64 ns, 19.3 uA | met |
+| phases | ff_hot_rc_low | 0.57 ns, 0.68 ns, 1.97 ns, 28.3 uA | met |
+| buffer | ss_cold_hv | phase margin 66.6 and 66.7 deg, crossover 72.5 MHz, 76.3 uA, settles in 9.6 ns | met |
+| buffer | ff_hot_lv | 67.4 and 67.9 deg, 38.7 MHz, 63.6 uA, 13.8 ns | met |
+| buffer | ss_cold_rc_high | 72.8 and 74.8 deg, 39.8 MHz, 45.0 uA, 13.3 ns | met |
+| buffer | ff_hot_rc_low | 62.7 and 62.4 deg, 64.8 MHz, 101.5 uA, 12.6 ns | missed, 101.5 uA against 100 uA (100.0 uA at 0.9 V) |
+| ota | ss_cold_hv | phase margin 67.1 deg in phase 1 and 91.1 deg in phase 2, phase 2 crossover 52.3 MHz, 73.5 uA | met |
+| ota | ff_hot_lv | 73.7 and 92.3 deg, 28.3 MHz, 61.6 uA | missed, crossover 28.3 MHz against 50 MHz |
+| ota | ss_cold_rc_high | 70.9 and 115.9 deg, 36.6 MHz, 45.1 uA | missed, crossover 36.6 MHz against 50 MHz |
+| ota | ff_hot_rc_low | 68.9 and 89.1 deg, 50.3 MHz, 94.7 uA | missed, 94.7 uA against 80 uA |
+| biasstart | ss_cold_hv | settles in 0.058 us, BIASOK 0.92 us after the supplies, IBOTA 11.5 uA, 35.5 uA from VDD, VCM 0.985 V | met |
+| biasstart | ff_hot_lv | 0.094 us, 1.12 us, 9.1 uA, 26.4 uA, 0.804 V | met |
+| biasstart | ss_cold_rc_high | 0.134 us, 1.47 us, 7.3 uA, 22.3 uA, 0.809 V | met |
+| biasstart | ff_hot_rc_low | 0.054 us, 0.73 us, 13.8 uA, 40.7 uA, 0.981 V | met |
+
+The two current misses at ff_hot_rc_low have one cause. The reference current is set by a res_high_po resistor, so
+IBOTA follows the resistor corner, from 9.8 uA at ff_hot (biasstart bench, scratch run of the same deck, schematic)
+to 13.8 uA at ff_hot_rc_low, and the OTA and the buffer mirror it. The specification holds the quiescent current at
+the typical corner only, so no row fails, but both blocks are over their budgets there. The circuits are unchanged.
+
+The OTA's phase 2 crossover misses its 50 MHz budget at the sign-off corners too: 38.2 MHz at tt, 63.8 MHz at ss_cold
+and 32.3 MHz at ff_hot (ota bench, scratch runs with the same cells, schematic). Low VDD at ff_hot_lv and the low
+reference current at ss_cold_rc_high take it lower still. The phase margins keep at least 7 degrees of room in phase 1.
+
+The top pump node reaches 10.39 V at ss_cold_hv with VOUT held at 9 V, the highest of any corner (10.27 V at ss_cold
+and 10.16 V at ff_hot, pump bench, scratch runs, schematic). That leaves 0.11 V of overshoot against the 10.5 V
+rating, where the design counts on about 0.25 V. The stress bench runs at the sign-off corners only and does not
+cover this crossing.
+
+The clock gate has no kit passive, so its runs at ss_cold_rc_high and ff_hot_rc_low repeat ss_cold and ff_hot
+exactly. The integrator bench biases its OTA from an ideal 10 uA source and takes its references from plain
+resistors, so its figures follow the MIM corner but not the resistor corner. The mismatch budgets (the comparator's
+5 mV sigma and the charge balance's 3 mV) need sampled runs, which were not made at the crossings. No deck fixes its
+own supplies, and every bench ran at every crossing. In the scratch runs at the sign-off corners the phase generator
+drew 30.5 uA at ff_hot (phases bench, schematic), just over its 30 uA budget. `make crossings` takes 390 to 440 s
+with two runs at a time, of which the integrator bench's four corners take 230 s.
