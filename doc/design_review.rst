@@ -207,8 +207,11 @@ Review of the first cut
      - Stress at ff_hot was 188 %: a NOR stack node of the phase generator at -1.6 V, a pump MIM unit at 5.3 V at a
        9.2 V output, and logic edges above 1.98 V.
      - major
-     - See the pump and phase generator notes in ``doc/design_notes.md``. The stress measurement allows a 1.8 V
-       device up to 2.2 V for less than 1 ns at an edge and counts anything longer or higher against 1.98 V.
+     - The -1.6 V was the trapezoidal rule ringing on a few-fF node; the stress run uses xmu = 0.3, and the real
+       overshoots found under it were fixed in the phase generator. Stage 10 of the pump is three units, which hold
+       4.34 V at a 9.5 V output. The measurement allows a 1.8 V device up to 2.2 V for less than 1 ns and counts
+       anything longer or higher against 1.98 V. Still unmet: 126.8 % at ff_hot in the bias start-up at an EN
+       restart, and the comparators' strobe stack (``signoff/pending``).
      - ``stress`` row; ``tests/test_stress.py``.
    * - C4
      - On two cores the signoff run of 16,500 to 25,600 CPU seconds takes 137 to 214 minutes.

@@ -138,6 +138,15 @@ def stress_figures(folder, run):
     run.figures |= stress.post(folder)
 
 
+def report(bench, figures, doubts):
+    """Print the figures, as comments if the run was not settled, and exit non-zero with the doubts."""
+    mark = "* unsettled run: " if doubts else ""
+    for name, value in figures.items():
+        print(f"{mark}{name} = {value:.6g}")
+    if doubts:
+        sys.exit(f"{bench}: " + "; ".join(doubts))
+
+
 BENCHES = {"startup": startup, "ripple": ripple, "step": step, "pull": pull, "stress": stress_figures}
 
 
@@ -152,11 +161,7 @@ def main(argv):
         BENCHES[argv[0]](folder, run)
     except (raw.RawError, measure.MeasureError, stress.StressError) as error:
         sys.exit(f"{argv[0]}: {error}")
-    mark = "* unsettled run: " if run.doubts else ""
-    for name, value in run.figures.items():
-        print(f"{mark}{name} = {value:.6g}")
-    if run.doubts:
-        sys.exit(f"{argv[0]}: " + "; ".join(run.doubts))
+    report(argv[0], run.figures, run.doubts)
 
 
 if __name__ == "__main__":

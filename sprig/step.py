@@ -4,9 +4,7 @@ that places the other three. A run that fails the settled check fails the bench,
 simulated.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -32,12 +30,7 @@ def regulation_period(w, stop):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except (KeyError, OSError) as error:
-        sys.exit(f"step: the signoff environment is incomplete ({error})")
+    folder, header, netlist = trim.environment("step")
     run = post.Run()
     count, at = 0, FIRST
     try:
@@ -56,11 +49,7 @@ def main():
         post.step(folder, run, count)
     except (trim.TrimError, raw.RawError, measure.MeasureError) as error:
         sys.exit(f"step: {error}")
-    mark = "* unsettled run: " if run.doubts else ""
-    for name, value in run.figures.items():
-        print(f"{mark}{name} = {value:.6g}")
-    if run.doubts:
-        sys.exit("step: " + "; ".join(run.doubts))
+    post.report("step", run.figures, run.doubts)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, raw
+from . import measure, post, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.004
@@ -103,13 +103,16 @@ def simulate(folder, name, text, doubts):
     return measure.final_mean(t, vout, rises), trips
 
 
-def main():
+def environment(bench):
+    """(run folder, corner header text, netlist path) that signoff gives a command bench."""
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        return os.environ["SIGNOFF_DIR"], Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"]
     except (KeyError, OSError) as error:
-        sys.exit(f"trim: the signoff environment is incomplete ({error})")
+        sys.exit(f"{bench}: the signoff environment is incomplete ({error})")
+
+
+def main():
+    folder, header, netlist = environment("trim")
     doubts = []
     try:
         trimming = header_at(header, temperature=27, supplies=NOMINAL)
@@ -127,11 +130,7 @@ def main():
         figures["limit_trips"] = trips
     except (TrimError, raw.RawError, measure.MeasureError) as error:
         sys.exit(f"trim: {error}")
-    mark = "* unsettled run: " if doubts else ""
-    for name, value in figures.items():
-        print(f"{mark}{name} = {value:.6g}")
-    if doubts:
-        sys.exit("trim: " + "; ".join(doubts))
+    post.report("trim", figures, doubts)
 
 
 if __name__ == "__main__":

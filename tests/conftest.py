@@ -1,4 +1,6 @@
+import os
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,24 @@ def case(request):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     return folder
+
+
+def command_bench(case, monkeypatch, spice, header):
+    """A command bench's run folder, header and netlist, with a stand-in ngspice (a Python script taking the
+    format fields python, root and tests) first on the path."""
+    root = Path(__file__).resolve().parent.parent
+    tools = case / "bin"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text(spice.format(python=sys.executable, root=str(root), tests=str(root / "tests")))
+    program.chmod(0o755)
+    (case / "header.spice").write_text(header)
+    (case / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(case))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(case / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(case / "cells.spice"))
+    return case
 
 
 def regulation(means, cycle=200e-9, start=0.0, ripple=0.08):

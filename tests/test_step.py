@@ -1,12 +1,7 @@
-import os
-import sys
-from pathlib import Path
-
 import pytest
 
+from conftest import command_bench
 from sprig import step
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # a stand-in for ngspice: a limit cycle of three-clock regulation cycles at 10 VIN, which reaches the new set point
 # 300 ns after the step (steady) or drifts on (drift)
@@ -37,18 +32,7 @@ print("ngspice 4243 cpu time 20.00 s")
 
 @pytest.fixture
 def signoff(case, monkeypatch):
-    tools = case / "bin"
-    tools.mkdir()
-    spice = tools / "ngspice"
-    spice.write_text(SPICE.format(python=sys.executable, root=str(ROOT), tests=str(ROOT / "tests")))
-    spice.chmod(0o755)
-    (case / "header.spice").write_text(".temp 27\n.param vdd=1.8\n.param vddio=3.3\n")
-    (case / "cells.spice").write_text("* cells\n")
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_DIR", str(case))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(case / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(case / "cells.spice"))
-    return case
+    return command_bench(case, monkeypatch, SPICE, ".temp 27\n.param vdd=1.8\n.param vddio=3.3\n")
 
 
 def test_four_steps_a_quarter_period_apart(signoff, monkeypatch, capsys):

@@ -1,12 +1,7 @@
-import os
-import sys
-from pathlib import Path
-
 import pytest
 
+from conftest import command_bench
 from sprig import trim
-
-ROOT = Path(__file__).resolve().parent.parent
 
 HEADER = """.lib something
 .option seed=3
@@ -71,18 +66,7 @@ print("ngspice 4242 cpu time 12.50 s")
 @pytest.fixture
 def signoff(case, monkeypatch):
     """A trim run folder, header and netlist, with the stand-in ngspice first on the path."""
-    tools = case / "bin"
-    tools.mkdir()
-    spice = tools / "ngspice"
-    spice.write_text(SPICE.format(python=sys.executable, root=str(ROOT), tests=str(ROOT / "tests")))
-    spice.chmod(0o755)
-    (case / "header.spice").write_text(HEADER)
-    (case / "cells.spice").write_text("* cells\n")
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_DIR", str(case))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(case / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(case / "cells.spice"))
-    return case
+    return command_bench(case, monkeypatch, SPICE, HEADER)
 
 
 def test_trim_prints_its_figures_and_the_limit_trips_of_all_runs(signoff, monkeypatch, capsys):

@@ -38,6 +38,17 @@ plate edges of 0.3 ns drove milliamperes through it. Each attempt below was run 
 Attempt 3 is the design. The node stays under 10.5 V while VOUT overshoots 9 V by less than about 0.25 V, which the
 stress bench checks through the full-scale step and the EN start-up.
 
+### Stacked units at a 9.5 V output
+
+The pseudo-resistor pairs are far too slow to move within a run, so a change of output divides equally among the
+units of a stack and the tap sets only where the split starts. Stage 10's two units tapped to n4 (70 % of the stage
+voltage at a settled 5 V) put 5.50 V on the lower unit at a 9.5 V output (pump and clock gate from a settled 5 V into
+a regulated 9.5 V, ff_hot, schematic). Stage 10 is three 3.15 pF units tapped to n2 and n6, whose lower unit then
+holds 4.34 V at ff_hot and 3.55 V at ss_cold. The worst two-unit stack is stage 8 at 4.56 V (ff_hot); if the
+midpoints settled at their taps' mean after a long time at 9.5 V, stages 8 and 9 would reach about 4.77 and 4.55 V,
+so they stay at two units. The pump bench gives 18.92 uA at ss_cold and 9 V and a 112.7 mV packet at ff_hot and
+8 V; the MIM area grew from 16,270 to 18,890 um2.
+
 ## Clock gate and phases
 
 - The clock gate's level shifter has two operating points, and the operating point once converged with PH2 at 0 V and
@@ -46,6 +57,26 @@ stress bench checks through the full-scale step and the EN start-up.
   time stays at 1.4 ns or more.
 - The phase generator's delay inverters and drivers were first kit cells; their 166 transistors cost more CPU than the
   rest of the core together. Single-finger inverters and NOR gates of the block's own leave 70, with the same edges.
+- A NOR stack node of the phase generator reached -1.57 V at ff_hot (phases block bench, default numerics) but stayed
+  at +0.36 V with 5 ps steps and reltol 1e-4: trapezoidal steps of 0.2 to 1 ns ring on a node of a few fF that
+  discharges in picoseconds, and the default chgtol of 10 fC exceeds its whole charge. The stress deck runs with
+  xmu = 0.3, which held the node at +0.32 V for 7.5 % more CPU (trtol = 3 cost 72 % more). The same artefact sat on
+  the clock gate's and the comparators' stacks.
+- With accurate steps the long-channel delay inverters' outputs were pushed 0.3 V past VDD by their own fast input
+  edges. Six delay stages are a minimum inverter into a 27 to 34 fF MIM. The NOR inputs were kicked to -0.44 V by a
+  3.36 um inner pmos, now 1.68 um. The synchroniser's output NOR left its stack node floating at VDD at EN fall (2.07
+  V), so CLEAR drives the outer pmos. RUN was kicked 40 mV over VDD at each clock edge through the extracted core's
+  coupling; its driver is four times wider (about 20 mV). Non-overlap now ranges 0.59 ns (ff_hot_rc_low) to 1.62 ns
+  (ss_cold_rc_high), and phases and gate draw about 29.9 uA at tt against their 30 uA.
+- The synchroniser's master latches are bistable in the operating point; at ff_hot one cleared RUN at the start of
+  the stress run and put 2.4 V across the EN inverter. The stress deck sets them by `.ic`; the other regulated benches
+  do not yet.
+- Stress (one run, VIN stepped at 0.1 us, EN low from 10.4 to 11.9 us, 17.74 us, extracted core): 126.8 % at ff_hot,
+  119.8 % at tt and 112.5 % at ss_cold, all at the bias start-up's injecting device (su to vbp, about 2.5 V as EN
+  rises again). The comparators' strobe nand stack reaches 120.8 % at ff_hot, the clock gate's nor stack 104.8 %, and
+  CLKI and RUN 101 %, 5 to 20 mV above 1.98 V for 1 to 2.5 ns. The high-voltage devices hold 98.2 % (the top diode
+  well at 10.25 to 10.31 V) and the MIM units 87.9 %. A node held at VDD = 1.98 V read microvolts over the rating and
+  merged every edge on it into one long excursion, so pair voltages are read to 1 mV.
 
 ## Integrator, OTA and comparator
 
