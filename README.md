@@ -45,9 +45,9 @@ measured, and the figures those runs printed are marked unsettled here and given
 | OTA phase margin, phase 1 | 60 deg | 65.3 deg | ss_cold | met |
 | OTA phase margin, phase 2 | 60 deg | 89.7 deg | ff_hot | met |
 | bias start-up | 5 us | 0.13 us | ss_cold | met |
-| re-enable of the extracted core alone (reenable_core) | 3 cycles | 0.52 to 0.55 cycles | all | met (extracted) |
+| re-enable of the extracted core alone (reenable_core) | 3 cycles | 0.52 to 0.55 cycles; no rise within 5 cycles at ff_hot | tt, ss_cold | missed at ff_hot (extracted) |
 
-The drawn core passes DRC (KLayout and Magic, 0 errors) and LVS, 13,398 um2 with 1,670 fF of wiring. The model,
+The drawn core passes DRC (KLayout and Magic, 0 errors) and LVS, 13,398 um2 with 1,670 fF of wiring, and LVS catches its planted layout fault. The model,
 READY and its flow are not built, so their rows are not measured. The verdict of that run was SIGNOFF OPEN, with
 every unmet item listed in `signoff/pending`.
 

@@ -169,8 +169,11 @@ layout` gives 0 DRC errors (KLayout and Magic), an LVS match, 13,398 um2 and 1,6
 - corepull on the bias block tested the bias start-up rather than the core (VCM 0.4 V at 460 ns after the driven VCM
   came in), so the bench takes VCM, the limits and IBOTA from sources.
 - With 100 fF held copies the integral state sat at -30 mV at ff_hot, and corepull failed there with VFB 10 mV above
-  VIN; with 40 fF it is met at all three corners on the extracted core (0.52 to 0.55 cycles, `signoff sim
-  signoff/core.toml corepull`).
+  VIN; with 40 fF it was met at all three corners on the extracted core (0.52 to 0.55 cycles, `signoff sim
+  signoff/core.toml corepull`). After the phase generator's delay stages became MIM-loaded inverters and its RUN
+  driver was widened, PEN no longer rose within 5 cycles at ff_hot on the extracted core (`signoff run
+  signoff/core.toml` in a clean clone), while the schematic rose in 0.51 cycles but its second core's PEN spiked to
+  2.11 V with VFB above VIN. The cause is not found, and the row stands in `signoff/pending`.
 - The comparator's wiring is still uneven between its sides (discp 5.2 fF against discn 3.9 fF, outp 11.7 fF against
   outn 13.5 fF), likely a few mV of systematic offset. Magic adds about 77 fF between SUM and CIB and 14 fF between
   MID and VINT, which lowers k_i by about 1 % and k_p by about 12 %.
