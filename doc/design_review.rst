@@ -107,7 +107,9 @@ Second review of the plan
      - major
      - Every midpoint has a pseudo-resistor (two back-to-back g5v0d10v5 diodes) to the pump node of the same phase
        whose level is nearest its own. The regulated benches give the midpoints no ``.ic``, so the operating point
-       puts each one where that path and the models' leakage hold it.
+       puts each one where that path and the models' leakage hold it. The pairs are too slow to move within a run,
+       so a rise of the output divides equally among the units; stage 10 is three units tapped near a third and two
+       thirds of its voltage (4.34 V a unit at 9.5 V out, ff_hot).
      - ``stress`` row (every MIM unit of the pump).
    * - S2
      - After VIN steps from 0.9 to 0.5 V READY stays high for four empty frames while VOUT is up to 4 V above the
