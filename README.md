@@ -23,8 +23,8 @@ pumps.
 
 ## Results
 
-The figures below come from `signoff sim` runs of each bench of `signoff/sprig.toml` and from one `signoff run
-signoff/core.toml` of this design, made on 2026-12-21 with the decks that CI runs, at the corners tt (27 C, 1.8/3.3 V), ss_cold (-30 C, 1.62/3.0 V, res and cap low) and ff_hot
+The figures below come from one `.ci/run` of a clean clone of this design (`signoff run signoff/sprig.toml` and
+`signoff run signoff/core.toml`, 2026-12-21, 13,141 CPU seconds and 37 minutes on 8 cores), at the corners tt (27 C, 1.8/3.3 V), ss_cold (-30 C, 1.62/3.0 V, res and cap low) and ff_hot
 (100 C, 1.98/3.6 V, res and cap high). Every whole-circuit bench simulates the extracted layout of `sprig_core` with
 the schematics of the other blocks; the block benches are schematic. A row whose runs failed the settled check is not
 measured, and the figures those runs printed are marked unsettled here and given in `signoff/pending`.
@@ -32,15 +32,15 @@ measured, and the figures those runs printed are marked unsettled here and given
 | row | limit | figure | where | status |
 |---|---|---|---|---|
 | start-up error at VIN = 0.7 V (function_tt) | +/-150 mV | -48 mV, unsettled | tt | not measured |
-| start-up settling from EN (function) | 20 us | 7.1 us (tt), 5.8 us (ff_hot), unsettled | all | not measured |
-| pumping in every decision from RUN to 0.5 V below the set point (project row) | 100 % | 100 %, unsettled | tt, ff_hot | not measured |
+| start-up settling from EN (function) | 20 us | 10.9 us (ss_cold); 7.1 us (tt), 5.8 us (ff_hot), unsettled | all | met at ss_cold only |
+| pumping in every decision from RUN to 0.5 V below the set point (project row) | 100 % | 100 % (ss_cold); 100 %, unsettled (tt, ff_hot) | all | met at ss_cold only |
 | quiescent current, VDD and VDDIO | 400 uA | 213 uA, unsettled | tt | not measured |
 | ripple at 8 V | 300 mV | 108.7 mV (ss_cold); 140 and 208 mV unsettled (tt, ff_hot) | all | met at ss_cold only |
 | program step 0.78 to 0.80 V | 3 us | first instant 0.43, 1.33 and 0.48 us, unsettled | tt, ss_cold, ff_hot | not measured |
 | re-enable after a 100 mV pull | 3 cycles | 1.28 to 1.34 cycles, unsettled | all | not measured |
 | set point after the 7 V trim, 5/7/9 V | +/-100 mV | untrimmed -208 to +17 mV, unsettled | 4 samples, all corners | not measured |
 | integral-limit trips in regulation (project rows) | 0 | 0 in every run, unsettled runs included | all | measured at ss_cold (ripple) |
-| device stress through the full-scale step and an EN restart | 100 % | 126.8 % (bias start-up device) | ff_hot (119.8 tt, 112.5 ss_cold) | missed |
+| device stress through the full-scale step and an EN restart | 100 % | 126.8 % (bias start-up device) | ff_hot (119.8 % tt, 112.5 % ss_cold) | missed |
 | buffer phase margin, vtap 0.5 and 0.9 V | 55 deg | 67.1 deg | tt, vtap 0.5 | met |
 | OTA phase margin, phase 1 | 60 deg | 65.3 deg | ss_cold | met |
 | OTA phase margin, phase 2 | 60 deg | 89.7 deg | ff_hot | met |

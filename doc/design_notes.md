@@ -269,8 +269,15 @@ A whole `signoff run signoff/sprig.toml` of the extracted core with -j 6 on the 
 step benches stopped at their first unsettled run and with its stress run stopped, took 11,569 CPU seconds: step
 4,424 s (four runs a corner), trim 3,022 s (23 of its runs), start-up 2,592 s, ripple 987 s, pull 426 s and the
 block benches 92 s. Runs with six to ten others beside them cost 57 to 82 CPU seconds a simulated microsecond
-(extracted core), against about 46 with four beside them, so the total depends on the machine's load. The CI run's
-own total is printed by `.ci/run`.
+(extracted core), against about 46 with four beside them, so the total depends on the machine's load.
+
+`.ci/run` on a clean clone (2026-12-21, 8 cores, the benches as they stand) took 13,141 CPU seconds and 2,213 s of
+wall time: start-up 3,592 s (three runs of 18 us), stress about 3,700 s (three of 17.7 us), trim 2,332 s (each
+sample stopped at its 2.4 us trim run), step about 1,650 s (each corner stopped at its first 7.8 us run), ripple
+1,147 s, pull 446 s, the core's configuration 159 s and the block benches under 80 s. That is 4,141 s over the
+budget, so the ceiling is not met after the three attempts above and stands in `signoff/pending`. On two cores the
+same runs would face less contention (about 46 against 65 to 84 CPU seconds a simulated microsecond here), but that
+run was not made.
 
 ## Crossings
 
