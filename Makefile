@@ -2,6 +2,8 @@ CORNER ?= tt
 VIN ?= 0.8
 SEED ?= 4
 CORNERS := tt ss_cold ff_hot
+comma := ,
+space := $(subst ,, )
 CONFIG := signoff/sprig.toml
 PACKAGES := numpy scipy pytest matplotlib
 GDS := build/layout/sprig_core.gds
@@ -24,8 +26,7 @@ error-budget: $(GDS)
 
 # the absolute maximum VIN at every corner, outside CI
 stress-092: $(GDS)
-	status=0; for corner in $(CORNERS); do signoff sim $(CONFIG) stress --corner $$corner --at vin1=0.92 || status=1; done; \
-	exit $$status
+	signoff sim $(CONFIG) stress --corner $(subst $(space),$(comma),$(CORNERS)) --at vin1=0.92 --out build/stress-092
 
 signoff: $(GDS)
 	signoff run $(CONFIG)

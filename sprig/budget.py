@@ -91,7 +91,8 @@ def main():
         print(f"{name:<8} {value:7.1f}  {source}")
     total = sum(value for _, value, _ in found)
     verdict = "within" if total <= LIMIT_MV else "over"
-    print(f"{'sum':<8} {total:7.1f}  {verdict} the +/-{LIMIT_MV:.0f} mV set-point limit (schematic)")
+    print(f"{'sum':<8} {total:7.1f}  {verdict} the +/-{LIMIT_MV:.0f} mV set-point limit "
+          "(block benches on the schematic, ripple runs on the extracted core)")
 
 
 if __name__ == "__main__":

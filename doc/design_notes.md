@@ -220,6 +220,17 @@ some corners, ripple) stand in `signoff/pending` with the figures those runs pri
 one-bit pump packet (75 to 145 mV on 20 pF against about 28 mV of droop a clock), so a finer packet, not the
 measurement, is the lever.
 
+### Error budget
+
+`make error-budget` (2026-12-21) printed, in mV at 9 V after the 7 V trim: offset 43.0 (scint bench, tt, 20 mismatch
+samples from seed 1: mean -2.64 mV and sigma 4.13 mV at VFB, taken as the mean's size plus three sigma, times ten and
+2/7), ratio 18.1 (divider bench, tt, 0.402 % a code), ripple 49.6 (half the spread of the peak-to-peak, 109 to 208
+mV, over the ripple runs at the three corners) and drift 0.0 (the spread of the ripple runs' mean errors, -67.2 to
+-51.4 mV, less the ripple term), 110.7 in all, over the +/-100 mV limit. The block benches are schematic and the
+ripple runs simulate the extracted core; the ripple runs failed the settled check, so the last two terms come from
+unsettled means. The offset at VFB (4.13 mV sigma) is over the charge balance's 3 mV budget, and it is the largest
+term.
+
 ## Benches and simulation
 
 - The first phase bench took 29 CPU seconds for 400 ns, because a 20 ps print step also capped the time step. Benches
