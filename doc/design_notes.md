@@ -220,6 +220,15 @@ some corners, ripple) stand in `signoff/pending` with the figures those runs pri
 one-bit pump packet (75 to 145 mV on 20 pF against about 28 mV of droop a clock), so a finer packet, not the
 measurement, is the lever.
 
+### Stress at the absolute maximum VIN
+
+`make stress-092` (the stress bench with VIN stepped from 0.5 to 0.92 V, 19.7 us, extracted core, 2026-12-21)
+gave a worst share of 119.8 % at tt, 112.5 % at ss_cold and 126.8 % at ff_hot, each at the bias start-up's injecting
+device (su to vbp) as EN rises again, as at 0.9 V. The high-voltage devices reach 100.0 % at tt, 99.7 % at ss_cold and
+99.4 % at ff_hot (the top diode's well against the substrate), the MIM units 84.5, 83.6 and 89.4 %, and VOUT peaks at
+9.37, 9.26 and 9.40 V. So 0.92 V leaves no margin on the 10.5 V junction rating, which is why it is the absolute
+maximum.
+
 ### Error budget
 
 `make error-budget` (2026-12-21) printed, in mV at 9 V after the 7 V trim: offset 43.0 (scint bench, tt, 20 mismatch
