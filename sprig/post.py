@@ -111,12 +111,15 @@ def step_run(folder, name, run):
     return run.check(measure.settle_time, t, vout, rises, steps[0], final, STEP_BAND, where=f"{name}: "), trips(w)
 
 
-def step(folder, run, count=4):
-    """The figures of the first count step runs; the worst and the mean come only with all four."""
-    results = [step_run(folder, f"step{index}.raw", run) for index in range(count)]
+def step(folder, run):
+    step_figures(run, [step_run(folder, f"step{index}.raw", run) for index in range(4)])
+
+
+def step_figures(run, results):
+    """The figures of the step runs' (settle time, trips); the worst and the mean come only with all four."""
     times = [time for time, _ in results]
     run.figures |= {f"settle{index}_us": 1e6 * value for index, value in enumerate(times) if value is not None}
-    if count == 4 and None not in times:
+    if len(times) == 4 and None not in times:
         run.figures |= {"settle_us": 1e6 * max(times), "mean_settle_us": 1e6 * float(np.mean(times))}
     run.figures["limit_trips"] = sum(count for _, count in results)
 

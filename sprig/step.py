@@ -32,21 +32,19 @@ def regulation_period(w, stop):
 def main():
     folder, header, netlist = trim.environment("step")
     run = post.Run()
-    count, at = 0, FIRST
+    results, at = [], FIRST
     try:
         for quarter in range(4):
             wave = f"../step{quarter}.raw"
             text = trim.deck(header, netlist, FROM, 8, source(at), at + AFTER, "program step", wave)
             w = trim.run(folder, f"step{quarter}", text, wave)
-            count += 1
             if quarter == 0:
                 period = regulation_period(w, at)
-            probe = post.Run()
-            post.step_run(folder, f"step{quarter}.raw", probe)
-            if probe.doubts:
+            results.append(post.step_run(folder, f"step{quarter}.raw", run))
+            if run.doubts:
                 break
             at = FIRST + (quarter + 1) * period / 4
-        post.step(folder, run, count)
+        post.step_figures(run, results)
     except (trim.TrimError, raw.RawError, measure.MeasureError) as error:
         sys.exit(f"step: {error}")
     post.report("step", run.figures, run.doubts)
