@@ -19,8 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.004
 NOMINAL = {"vdd": 1.8, "vddio": 3.3}
 RUN_TIME = 2.4e-6
-LIMITS = ("v(xtop.xcore.limh)", "v(xtop.xcore.liml)")
-SAVED = " ".join(("v(vout)", "v(pen)", "v(clk)", "v(vinsrc)") + LIMITS)
+SAVED = " ".join(("v(vout)", "v(pen)", "v(clk)", "v(vinsrc)") + post.LIMITS)
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector")
 
 
@@ -99,8 +98,7 @@ def simulate(folder, name, text, doubts):
         measure.check_final(t, vout, rises)
     except measure.Unsettled as error:
         doubts.append(f"{name}: {error}")
-    trips = measure.limit_trips(t, w["v(clk)"], *(w[key] for key in LIMITS))
-    return measure.final_mean(t, vout, rises), trips
+    return measure.final_mean(t, vout, rises), post.trips(w)
 
 
 def environment(bench):
