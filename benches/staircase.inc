@@ -22,6 +22,11 @@
 * RUN already high, and the clock gate's latch holding PEN low
 .ic v(xtop.xphases.sync1)={vdd} v(xtop.xphases.sync2)={vdd} v(xtop.xgate.held)=0
 
+* the synchroniser's master latches are bistable in the operating point, and a wrong pick clears RUN at the start
+* and throws a 2.4 V glitch across the EN inverter
+.ic v(xtop.xphases.x32.master)={vdd} v(xtop.xphases.x32.masterb)=0
+.ic v(xtop.xphases.x33.master)={vdd} v(xtop.xphases.x33.masterb)=0
+
 * the operating point of a running bias, which the start-up circuit alone does not make unique
 .nodeset v(xtop.xbias.enb)=0 v(xtop.xbias.su)=0 v(xtop.xbias.ok)={vdd} v(xtop.xbias.okb)=0 v(xtop.biasok)={vdd}
 .nodeset v(xtop.xbias.vbn)=0.6 v(xtop.xbias.vbp)={vdd-0.75} v(xtop.vcm)={vdd/2}

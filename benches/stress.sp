@@ -11,11 +11,6 @@ ven ensrc 0 pwl(0 {vdd} {enlow} {vdd} {enlow+1n} 0 {enlow+1.5u} 0 {enlow+1.5u+1n
 ren ensrc en 1k
 .include regulated.inc
 
-* The synchroniser's master latches are bistable in the operating point, and a wrong pick clears RUN at the start
-* and throws a 2.4 V glitch across the EN inverter.
-.ic v(xtop.xphases.x32.master)={vdd} v(xtop.xphases.x32.masterb)=0
-.ic v(xtop.xphases.x33.master)={vdd} v(xtop.xphases.x33.masterb)=0
-
 * Plain trapezoidal steps of 0.2 to 1 ns ring on stacked nodes of a few fF, whose time constant is a few ps, and
 * threw the phase generator's NOR stack node to -1.6 V (ff_hot). Damping the trapezoidal rule keeps those nodes
 * where tight steps put them, for about 8 % more CPU.

@@ -69,8 +69,8 @@ so they stay at two units. The pump bench gives 18.92 uA at ss_cold and 9 V and 
   coupling; its driver is four times wider (about 20 mV). Non-overlap now ranges 0.59 ns (ff_hot_rc_low) to 1.62 ns
   (ss_cold_rc_high), and phases and gate draw about 29.9 uA at tt against their 30 uA.
 - The synchroniser's master latches are bistable in the operating point; at ff_hot one cleared RUN at the start of
-  the stress run and put 2.4 V across the EN inverter. The stress deck sets them by `.ic`; the other regulated benches
-  do not yet.
+  the stress run and put 2.4 V across the EN inverter. `benches/staircase.inc` sets them by `.ic` for every regulated
+  bench.
 - Stress (one run, VIN stepped at 0.1 us, EN low from 10.4 to 11.9 us, 17.74 us, extracted core): 126.8 % at ff_hot,
   119.8 % at tt and 112.5 % at ss_cold, all at the bias start-up's injecting device (su to vbp, about 2.5 V as EN
   rises again). The comparators' strobe nand stack reaches 120.8 % at ff_hot, the clock gate's nor stack 104.8 %, and
@@ -219,6 +219,33 @@ its step), and attempt 1 is kept. The rows whose runs fail the check (set point,
 some corners, ripple) stand in `signoff/pending` with the figures those runs printed. The limit cycle is set by the
 one-bit pump packet (75 to 145 mV on 20 pF against about 28 mV of droop a clock), so a finer packet, not the
 measurement, is the lever.
+
+### Time step and the limit cycle
+
+The regulated limit cycle depends on the time step. Scratch runs of the ripple deck on the schematic core (tt, 8 us
+from the staircase, 2026-12-21) were compared at several step caps:
+
+| step cap, options | gap pattern at 9 V | mean at 9 V | bound, two 2 us windows at 9 V | limit trips |
+|---|---|---|---|---|
+| 1 ns (every bench) | 3, 2, 4 and 5 mixed | 8.9973 V | 2.64 mV | one, at 4.78 us |
+| 1 ns, chgtol = 0.1 fC | 2, 3 and 4 mixed | 8.9929 V | 6.71 mV | none |
+| 1 ns, xmu = 0.3 | 1 to 5 mixed | 8.9962 V | 7.95 mV | none |
+| 0.5 ns | 2 to 6 mixed | 8.9985 V | 4.14 mV | none |
+| 0.25 ns | 2333 repeated with slips | 8.9999 V | 1.90 mV | none |
+| 0.1 ns (6 us) | 3233 rotation | 8.9865 V | 2.08 mV | none |
+
+The 1 ns cap leaves the limit cycle unconverged. Its upper-limit trip came with the integral state at +14 mV against
+the +50 mV threshold, and one 0.3 ns step of the solver took in the samplers' opening, the strobe and the fall of P2E
+together, so that trip is numerical. The default charge tolerance (10 fC) lets the step control ignore every node of a
+few fF, and damping the trapezoidal rule (xmu) changes the loop itself. At 0.25 ns the means at 5, 7, 8 and 9 V were
+4.9999, 6.9998, 7.9995 and 8.9999 V, within 3 mV of the 1 ns runs, and at 0.1 ns 13 to 14 mV lower at every
+voltage. A 0.25 ns cap cost 122 against 90 CPU seconds for 3 us run side by side, and 0.1 ns about twice that.
+
+Converged runs do not make the settled check easy either. At 8 V the loop locks into runs of pure three-clock cycles
+for several microseconds, with a slip (2, 4) between them and the cycle means on a sawtooth of about +/-10 mV, so the
+2 mV bound still took 3.4 mV with two 2 us windows at 0.25 ns and 4.8 mV at 0.1 ns. At 5, 7 and 9 V it took 1.6, 1.3
+and 1.9 mV (0.25 ns). The benches keep the 1 ns cap, because the CPU budget has no room for the finer step, so their
+gap patterns and trip counts carry this numerical error, and their means about 13 mV against the 0.1 ns runs.
 
 ### Stress at the absolute maximum VIN
 
