@@ -8,7 +8,7 @@ CONFIG := signoff/sprig.toml
 PACKAGES := numpy scipy pytest matplotlib
 GDS := build/layout/sprig_core.gds
 
-.PHONY: sim test signoff cpu trim error-budget stress-092
+.PHONY: sim test signoff cpu trim error-budget stress-092 startup-range
 
 sim: $(GDS)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at vin=$(VIN)
@@ -27,6 +27,10 @@ error-budget: $(GDS)
 # the absolute maximum VIN at every corner, outside CI
 stress-092: $(GDS)
 	signoff sim $(CONFIG) stress --corner $(subst $(space),$(comma),$(CORNERS)) --at vin1=0.92 --out build/stress-092
+
+# start-up at both ends of the VIN range at every corner, outside CI
+startup-range: $(GDS)
+	signoff sim $(CONFIG) startup --corner $(subst $(space),$(comma),$(CORNERS)) --at vin=0.5,0.9 --out build/startup-range
 
 signoff: $(GDS)
 	signoff run $(CONFIG)

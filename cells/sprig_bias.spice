@@ -1,8 +1,17 @@
 .subckt sprig_bias VDD VDDIO VSS EN BIASOK VCM VLIMH VLIML IBOTA IBBUF
 
 * enable inverter, minimum size
-xenb_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenb_p enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenb_n enr EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenb_p enr EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* slow enables for the off switches
+* A switch that lets go of a rail-held node in a fraction of a nanosecond leaves its channel charge there. At 1.98 V
+* that held vbp and vbn 2 mV and ok 0.8 mV past the rails for 40 to 60 ns as EN rose, so the switches on vbp, vbn
+* and ok open through filters of about 130 ns (500 kohm, 0.2 pF) and their charge drains to the rail.
+xrenb enr enb VSS sky130_fd_pr__res_high_po w=0.35 l=466
+xcenb enb VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrens EN ens VSS sky130_fd_pr__res_high_po w=0.35 l=466
+xcens ens VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * beta multiplier
 * 5 uA a branch, pmos lvt so that vsg stays near 0.85 V at ss_cold on 1.62 V
@@ -15,26 +24,38 @@ xmn2 vbp vbn src VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16
 xrs src VSS VSS sky130_fd_pr__res_high_po w=1 l=53
 
 * start-up
-* about 0.7 uA pull-up, the only static start-up current. one device of the longest length in the model bins: two
-* in series left a node of 0.5 fF between 50 fF gates, which the gate's own swing drove to -12 V in simulation
-xms1 su enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 0.7 uA pull-up, the only static start-up current, from one device of the longest length in the model bins.
+* Its gate is held at VSS and a minimum switch enables it: switched at its own gate, the 57 fF channel put its charge
+* on su and drove it to -0.53 V as EN rose, 2.5 V across xms3 at ff_hot.
+xms1 x VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsw su enr x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.1 pF makes su ramp over about 0.15 us, so the mirrors' channels form slowly and kick no node past a rail
+xcsu su VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * far stronger than the pull-up once vbn is up
 xms2 su vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * injects from the pmos diode into the nmos diode while su is high
 xms3 vbp su vbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * off state, minimum switches
-xoff1 vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* su is let go at once and vbp and vbn through the filters, so the injection starts against the held diodes
+xoff1 vbp ens VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff2 vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoff3 su enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff3 su enr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ota bias, 2x the diode
-xmota IBOTA vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ota bias, 2x the diode under a 5 V cascode
+* The ota's diode leaves IBOTA at VDD while the bias is off, and the mirror's forming channel pushed it 20 to 40 mV
+* past VDD at start-up. The cascode keeps the 1.8 V mirror off IBOTA, and 3 % extra width makes up for its lower
+* drain voltage.
+xmota otac vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8.25 l=2 ad=2.39 as=2.39 pd=17.08 ps=17.08
+xmotc IBOTA VDD otac VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 50 fF on each cascode node takes the charge of the mirror's forming channel, which lifted casc to 2.14 V
+xcotac otac VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * buffer bias, 1.1x the diode under a 5 V cascode; the extra width makes up for the diode sitting at a lower drain voltage
 * the cascode gate at VDD keeps the 1.8 V mirror below 1.3 V and cuts it off while VDD is down
 xmbuf casc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xmcas IBBUF VDD casc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xccasc casc VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ready timer
 * 0.5 uA copy into 0.5 pF crosses the schmitt threshold about 1 us after the current settles
@@ -97,11 +118,15 @@ xcvlimh VLIMH VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcvliml VLIML VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * wiring
+Cw_enr enr VSS 1f
 Cw_enb enb VSS 3f
+Cw_ens ens VSS 1f
 Cw_vbp vbp VSS 5f
 Cw_vbn vbn VSS 6f
 Cw_src src VSS 2f
+Cw_x x VSS 0.5f
 Cw_su su VSS 1f
+Cw_otac otac VSS 1f
 Cw_casc casc VSS 1f
 Cw_ok ok VSS 2f
 Cw_sn1 sn1 VSS 0.5f

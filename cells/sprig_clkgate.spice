@@ -4,6 +4,10 @@
 * The latch is open while CLKI is high and holds PEN from its falling edge, and the nor keeps the gated clock
 * low while CLKI is high, so that a change of PEN in the high half cannot reach PH1. Its devices are drawn here with
 * their junctions, since a kit latch without junction areas let an inner node swing to -2.3 V in simulation.
+* The nor's pull-up stack is driven at both ends: enable_bar's own inverter drives its middle node, and the CLKI
+* device sits next to the output. With the CLKI device on top, each rising CLKI edge while disabled left the floating
+* middle node up to 0.18 V above VDD for about 2 ns (ff_hot), and the enable_bar device's channel pulled enable_bar
+* 20 to 30 mV under VSS at each edge while enabled.
 xmclkb_n clkb CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives two pass gates
 xmclkb_p clkb CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xmclkb_n
 xmin_n PEN CLKI held VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input pass gate, open while CLKI is high
@@ -15,9 +19,10 @@ xmen_p enable enable_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 
 xmfb_n enable clkb held VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feedback pass gate, closed while CLKI is low
 xmfb_p enable CLKI held VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xmfb_n
 xmg_na gated CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ nor of CLKI and enable_bar, drives the level shifter
-xmg_nb gated enable_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ as xmg_na
-xmg_pa gated_mid CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair at three times the width
-xmg_pb gated enable_bar gated_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmg_pa
+xmg_nb gated enable_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds gated against the CLKI edges while disabled
+xmg_pb gated_mid enable_bar VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ static gate, so the width costs no kick
+xmg_nc gated_mid enable_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, gated_mid only follows enable
+xmg_pa gated CLKI gated_mid VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrower than xmg_pb, less CLKI coupling
 xmgb_n gated_bar gated VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ complement for the other side of the shifter
 xmgb_p gated_bar gated VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmgb_n
 Cw_clkb clkb VSS 1f

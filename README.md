@@ -75,8 +75,10 @@ target that needs the extracted core draws it with Magic.
 | `make error-budget` | offset, ratio, ripple and drift terms at 9 V against the +/-100 mV row, each from a named run |
 | `make layout` | draws `sprig_core`, runs its DRC and LVS and writes `doc/sprig_core_layout.png` |
 | `make stress-092` | the stress bench at VIN = 0.92 V at every corner (recorded in `doc/design_notes.md`) |
+| `make startup-range` | the start-up bench at VIN = 0.5 and 0.9 V at every corner (recorded in `doc/design_notes.md`) |
 | `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges |
 | `make signoff` | the whole `signoff run` of `signoff/sprig.toml` |
+| `make cpu` | the CPU seconds of the last `make signoff`, bench by bench |
 
 The project needs `signoff`, the sign-off tool of this design flow, which runs every bench at every corner and holds
 each figure to the specification (`signoff run signoff/sprig.toml`). Its last line is the verdict, and only

@@ -57,6 +57,12 @@ so they stay at two units. The pump bench gives 18.92 uA at ss_cold and 9 V and 
   time stays at 1.4 ns or more.
 - The phase generator's delay inverters and drivers were first kit cells; their 166 transistors cost more CPU than the
   rest of the core together. Single-finger inverters and NOR gates of the block's own leave 70, with the same edges.
+- The clock gate's nor had CLKI on top of its pull-up stack, and each rising CLKI edge while disabled left the floating
+  middle node up to 0.18 V above VDD for about 1.8 ns (109 % at ff_hot in the stress run, schematic core). The
+  middle node is now driven by enable_bar's own inverter and the CLKI device sits next to the output. A first fix, an
+  nmos pulling the middle node low while CLKI is high, left enable_bar 20 mV below VSS for 1.1 ns, and the reordered
+  stack first let gated dip 1.4 mV below VSS for 1 ns until its hold-down was widened to 1 um. The gate's delay is
+  2.42, 2.67 and 3.19 ns (ff_hot, tt, ss_cold) and its devices reach at most 100.0 % at ff_hot.
 - A NOR stack node of the phase generator reached -1.57 V at ff_hot (phases block bench, default numerics) but stayed
   at +0.36 V with 5 ps steps and reltol 1e-4: trapezoidal steps of 0.2 to 1 ns ring on a node of a few fF that
   discharges in picoseconds, and the default chgtol of 10 fC exceeds its whole charge. The stress deck runs with
@@ -121,6 +127,16 @@ so they stay at two units. The pump bench gives 18.92 uA at ss_cold and 9 V and 
   a tripped cycle floats Ci and shares its charge with Cr (three units, emptied in every phase 2), which takes a sixth
   of the state. The same start-up then pumped in every cycle from RUN to arrival and peaked at 8.13 V.
 
+- With the bias and clock gate mended, the stress run's worst devices are the comparators' strobe nand stacks (124.0 %
+  at ff_hot, 115.8 % at tt, schematic core) and the charge balance's logic stacks (108 to 116 % at ff_hot, 105.7 % at
+  ss_cold). Both have the same cause: a stack node left floating at VSS when its upper devices turn off is kicked to
+  -0.26 to -0.5 V by their channels until the next clock, and the nor pull-up stacks likewise above VDD. In a scratch
+  whole-circuit run at ff_hot, RUN at the bottom of the strobe nand, two minimum pmos pulling its stack nodes up
+  (gated by trackb and CLK), a minimum nmos on each nor's stack node and a 1.2 um strobe pmos held the comparator
+  devices at 100.05 % with 0.65 to 1.5 ns of decision time. Moving the pins alone failed there (117.6 %), because CLKI
+  and trackb fall within 0.1 ns of each other in the whole circuit, and a pull-up gated by RUN alone let n1 float to
+  2.33 V. These six devices a comparator, and the same repair of the charge balance's gates, are not drawn yet.
+
 ## Bias, buffer and divider
 
 - VCM stood at 1.19 V before RUN and fell back to 0.90 V only at arrival (start-up bench, tt, VIN = 0.8 V, scratch
@@ -149,6 +165,17 @@ so they stay at two units. The pump bench gives 18.92 uA at ss_cold and 9 V and 
   switches.
 - The buffer's loop can't be opened inside a cell whose feedback is wired within it, so the amplifier is its own
   subcircuit (`sprig_buffer_amp`) with the inverting input brought out, and the ac bench opens the loop there.
+
+- At the EN restart of the stress run the bias start-up's injecting device (su to vbp) took 2.5 V at ff_hot (126.9 %,
+  schematic core): the 16 um pull-up was switched at its own gate, and its 57 fF channel put its charge on su and
+  drove it to -0.53 V. Its gate is now held at VSS behind a minimum switch, su ramps over about 0.15 us on 0.1 pF, the
+  OTA mirror sits under a 5 V cascode (the forming channel had lifted IBOTA 20 to 40 mV past VDD), and the off
+  switches on vbp, vbn and ok open through 130 ns filters. On the way, IBOTA still reached 1.999 V with the slow ramp
+  alone, minimum-length enable inverters drove enb to -0.6 V, 65 ns filters let vbp creep 0.5 mV over VDD, and 50 fF
+  on su let the cascode node reach 2.04 V. The bias now settles in 0.29, 0.28 and 0.45 us and BIASOK rises at 1.43,
+  1.22 and 1.21 us (ff_hot, tt, ss_cold, biasstart bench), IBOTA within 0.5 % of its old value, and the bias devices
+  reach at most 100.0 % in the stress run at ff_hot (schematic core). With 1 ns steps the bias bench showed 30 mV
+  overshoots at the BIASOK trip that are gone at 50 ps.
 
 ## Drawn core
 
@@ -244,8 +271,33 @@ voltage. A 0.25 ns cap cost 122 against 90 CPU seconds for 3 us run side by side
 Converged runs do not make the settled check easy either. At 8 V the loop locks into runs of pure three-clock cycles
 for several microseconds, with a slip (2, 4) between them and the cycle means on a sawtooth of about +/-10 mV, so the
 2 mV bound still took 3.4 mV with two 2 us windows at 0.25 ns and 4.8 mV at 0.1 ns. At 5, 7 and 9 V it took 1.6, 1.3
-and 1.9 mV (0.25 ns). The benches keep the 1 ns cap, because the CPU budget has no room for the finer step, so their
-gap patterns and trip counts carry this numerical error, and their means about 13 mV against the 0.1 ns runs.
+and 1.9 mV (0.25 ns).
+
+With the repaired bias (below) the same 8 V ripple run at tt tripped the upper limit three times at 1 ns (0.68, 1.38
+and 2.68 us) and moved the 0.25 us means over 7.95 to 8.09 V; at 0.25 ns it did not trip, and two 0.5 us windows held
+the bound at 0.94 mV (schematic core, 5 us). The ripple and pull benches, whose rows read the limit cycle itself,
+therefore run with a 0.25 ns cap (about 56 % more CPU a microsecond), and the pull comes at 3.0 us, after the
+integral state has settled from the staircase. Start-up, step, trim and stress keep the 1 ns cap, because the CPU
+budget has no room for the finer step there, so their gap patterns and trip counts carry this numerical error, and
+their means about 13 mV against the 0.1 ns runs.
+
+### Start-up over the VIN range
+
+`make startup-range` (the start-up bench at VIN = 0.5 and 0.9 V, extracted core, run on the commit before the bias
+and clock gate repairs, 2026-12-21) gave:
+
+| corner | VIN | settle time from EN | error | PEN high from RUN to 0.5 V below the set point |
+|---|---|---|---|---|
+| tt | 0.5 V | 5.23 us | -50.1 mV | 100 % |
+| tt | 0.9 V | 9.63 us | -47.3 mV | 100 % of 145 decisions |
+| ss_cold | 0.5 V | 7.13 us | -62.8 mV | 100 % |
+| ss_cold | 0.9 V | not measured: VOUT still rising at 18 us (9.025 V) | | 100 % of 272 decisions |
+| ff_hot | 0.5 V | 4.43 us | -55.2 mV | 100 % |
+| ff_hot | 0.9 V | not measured: the final window's bound is 6.3 mV | | 100 % of 98 decisions |
+
+The two 0.9 V figures that the bench did not print were read from the runs' waveforms (PEN sampled 10 ns after each
+rising clock edge from RUN to the crossing 0.5 V below 9 V). At ss_cold and 0.9 V the pump climbs 0.3 V a
+microsecond at the end, so the start-up takes about 18.5 us against the 20 us of the function row.
 
 ### Stress at the absolute maximum VIN
 
