@@ -12,6 +12,9 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# via centres on a 0.01 um grid, so that both edges of a via square round alike
+proc ongrid {x} { expr {round($x * 100.0) / 100.0} }
+
 # vias with their metal pads
 proc via1 {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -60,10 +63,15 @@ proc emit {shapes dy} {
                 lassign $args x y
                 via1 $x [expr {$y + $dy}]
             }
-            cell {
+            cell - flipped {
                 lassign $args cell name x y
-                box values [u $x] [u [expr {$y + $dy}]] [u $x] [u [expr {$y + $dy}]]
-                getcell $cell child 0 0 parent [u $x] [u [expr {$y + $dy}]]
+                set at [list [u $x] [u [expr {$y + $dy}]]]
+                box values {*}$at {*}$at
+                if {$kind eq "cell"} {
+                    getcell $cell child 0 0 parent {*}$at
+                } else {
+                    getcell $cell h child 0 0 parent {*}$at
+                }
                 identify $name
             }
         }
@@ -150,6 +158,47 @@ proc row {side devices x0} {
     return [dict create shapes $shapes stubs $stubs far $far right [expr {max($prevwhole, $prevcolumn + 0.3)}]]
 }
 
+# a row result mirrored about x = xc
+proc reflect {result xc} {
+    set shapes {}
+    foreach s [dict get $result shapes] {
+        set args [lassign $s kind]
+        switch $kind {
+            rect {
+                lassign $args layer x1 y1 x2 y2
+                lappend shapes [list rect $layer [expr {2 * $xc - $x2}] $y1 [expr {2 * $xc - $x1}] $y2]
+            }
+            via1 {
+                lassign $args x y
+                lappend shapes [list via1 [expr {2 * $xc - $x}] $y]
+            }
+            cell - flipped {
+                lassign $args cell name x y
+                lappend shapes [list [expr {$kind eq "cell" ? "flipped" : "cell"}] $cell $name [expr {2 * $xc - $x}] $y]
+            }
+        }
+    }
+    set stubs [lmap s [dict get $result stubs] {
+        lassign $s net x y
+        list $net [expr {2 * $xc - $x}] $y
+    }]
+    dict create shapes $shapes stubs $stubs far [dict get $result far]
+}
+
+# rows side by side joined into one, keeping the farthest edge
+proc join_rows {side args} {
+    set shapes {}
+    set stubs {}
+    set far 0
+    foreach r $args {
+        lappend shapes {*}[dict get $r shapes]
+        lappend stubs {*}[dict get $r stubs]
+        set f [dict get $r far]
+        set far [expr {$side eq "p" ? max($far, $f) : min($far, $f)}]
+    }
+    dict create shapes $shapes stubs $stubs far $far
+}
+
 # Left-edge packing of the tracks of one sub-channel. The integrator's nets and the plates
 # of Cs, Cr and the phase 1 load come first, each with an empty track on both sides along its
 # span. A phase track beside the floating top plate of Cs put 2 fF more of P2E than of
@@ -181,6 +230,47 @@ proc tracks {spans} {
         dict set assign $net $track
     }
     return [list $assign [llength $ends]]
+}
+
+# Tracks in a fixed order from the row side, each entry listing the nets of one track.
+# Nets not listed take the lowest track with room.
+proc ordered_tracks {spans order} {
+    set taken {}
+    set assign [dict create]
+    foreach group $order {
+        set here {}
+        foreach net $group {
+            if {![dict exists $spans $net]} { error "track order names $net, which has no pins here" }
+            lassign [dict get $spans $net] a b
+            foreach other $here {
+                lassign $other c d
+                if {$a < $d + 0.6 && $c < $b + 0.6} { error "$net ($a to $b) meets [lindex $other 2] on its track" }
+            }
+            lappend here [list $a $b $net]
+            dict set assign $net [llength $taken]
+        }
+        lappend taken $here
+    }
+    foreach item [lsort -real -index 1 [lmap {n s} $spans {list $n {*}$s}]] {
+        lassign $item net a b
+        if {[dict exists $assign $net]} continue
+        set track -1
+        for {set t 0} {$t < [llength $taken]} {incr t} {
+            set free 1
+            foreach other [lindex $taken $t] {
+                lassign $other c d
+                if {$a < $d + 0.6 && $c < $b + 0.6} { set free 0; break }
+            }
+            if {$free} { set track $t; break }
+        }
+        if {$track < 0} {
+            set track [llength $taken]
+            lappend taken {}
+        }
+        lset taken $track [concat [lindex $taken $track] [list [list $a $b]]]
+        dict set assign $net $track
+    }
+    return [list $assign [llength $taken]]
 }
 
 proc spans {stubs} {
@@ -313,64 +403,124 @@ proc scint {} {
         [gate xscint.xscz MID VINT scint/czreset scint/czresetb 2 0.15 2 0.35]]
 }
 
-# StrongARM comparator with held input copies and its output latch. The tail (nf = 2 at
-# l = 0.15) is drawn as two single fingers, because the kit's generator alternates the
-# poly contacts of such fingers between both ends, and a row here reaches gates from one.
-proc comp {name inp inn out} {
+# StrongARM comparator with held input copies and its output latch. Everything from
+# the latch inputs to the tail is drawn as two halves mirrored about the tail, each with
+# its held capacitor, latch input, set or reset buffer, sampler and half of the StrongARM,
+# so that both sides of every regenerating node see the same wiring. The clock logic sits
+# on the left, partly under the left capacitor, and the output inverter under the right
+# one. The tail (nf = 2 at l = 0.15) is one finger in each half.
+proc comp_half {name in held mine other disc set q qb tie devices} {
+    lassign $devices latch buffer sampler prechargedisc prechargeout load cross pair tail
     set p $name/
     set core [list \
-        [list [list x$name.xm9 pfet_01v8 0.42 0.15 1 [list VDD ${p}discp] ${p}strobe] \
-              [list x$name.xm7 pfet_01v8 0.42 0.15 1 [list VDD ${p}outn] ${p}strobe] \
-              [list x$name.xm5 pfet_01v8_lvt 1 0.35 1 [list VDD ${p}outn] ${p}outp] \
-              [list x$name.xm6 pfet_01v8_lvt 1 0.35 1 [list ${p}outp VDD] ${p}outn] \
-              [list x$name.xm8 pfet_01v8 0.42 0.15 1 [list ${p}outp VDD] ${p}strobe] \
-              [list x$name.xm10 pfet_01v8 0.42 0.15 1 [list ${p}discn VDD] ${p}strobe]] \
-        [list [list x$name.xm3 nfet_01v8 1 0.2 1 [list ${p}discp ${p}outn] ${p}outp] \
-              [list x$name.xm1 nfet_01v8_lvt 2 0.5 2 [list ${p}tail ${p}discp ${p}tail] ${p}heldp] \
-              [list x$name.xm0a nfet_01v8 2 0.15 1 [list VSS ${p}tail] ${p}strobe] \
-              [list x$name.xm0b nfet_01v8 2 0.15 1 [list ${p}tail VSS] ${p}strobe] \
-              [list x$name.xm2 nfet_01v8_lvt 2 0.5 2 [list ${p}tail ${p}discn ${p}tail] ${p}heldn] \
-              [list x$name.xm4 nfet_01v8 1 0.2 1 [list ${p}outp ${p}discn] ${p}outn]]]
+        [list [list x$name.$prechargedisc pfet_01v8 0.42 0.15 1 [list VDD $p$disc] ${p}strobe] \
+              [list x$name.$prechargeout pfet_01v8 0.42 0.15 1 [list VDD $p$mine] ${p}strobe] \
+              [list x$name.$load pfet_01v8_lvt 1 0.35 1 [list VDD $p$mine] $p$other]] \
+        [list [list x$name.$cross nfet_01v8 1 0.2 1 [list $p$disc $p$mine] $p$other] \
+              [list x$name.$pair nfet_01v8_lvt 2 0.5 2 [list ${p}tail $p$disc ${p}tail] $p$held] \
+              [list x$name.$tail nfet_01v8 2 0.15 1 [list VSS ${p}tail] ${p}strobe]]]
+    collect [list \
+        [nor2 x$name.$latch $p$qb $p$set $p$q 0.84] \
+        [nand2 x$name.$buffer $p$set $p$mine $tie 0.42] \
+        [gate x$name.$sampler $in $p$held ${p}track ${p}trackb 0.42 0.15 0.42 0.35] \
+        $core]
+}
 
-    # The StrongARM is mirrored about its tail, with the sampler and the latch input of
-    # each side beside it, so that both regenerating sides see the same wiring.
-    set rows [collect [list \
+proc comp {name inp inn out} {
+    set p $name/
+    set logic [collect [list \
         [nand3 x$name.xsg1 ${p}strobeb CLKI RUN ${p}trackb] \
+        [nor2 x$name.xtg ${p}track CLKI ${p}strobe 0.84]]]
+    set drivers [collect [list \
         [inv x$name.xsg2 ${p}strobe ${p}strobeb 1 2] \
-        [nor2 x$name.xtg ${p}track CLKI ${p}strobe 0.84] \
-        [inv x$name.xtgb ${p}trackb ${p}track] \
-        [nand2 x$name.xl1 ${p}set ${p}outn VDD 0.42] \
-        [gate x$name.xsp $inp ${p}heldp ${p}track ${p}trackb 0.42 0.15 0.42 0.35] \
-        $core \
-        [gate x$name.xsn $inn ${p}heldn ${p}track ${p}trackb 0.42 0.15 0.42 0.35] \
-        [nand2 x$name.xl2 ${p}reset ${p}outp RUN 0.42] \
-        [nor2 x$name.xl3 ${p}q ${p}reset ${p}qb 0.84] \
-        [nor2 x$name.xl4 ${p}qb ${p}set ${p}q 0.84] \
-        [inv x$name.xl5 $out ${p}qb]]]
-    lappend rows [list [list x$name.xcp ${p}heldp] [list x$name.xcn ${p}heldn]]
+        [inv x$name.xtgb ${p}trackb ${p}track]]]
+    set left [comp_half $name $inp heldp outn outp discp set q qb VDD \
+        {xl4 xl1 xsp xm9 xm7 xm5 xm3 xm1 xm0a}]
+    set right [comp_half $name $inn heldn outp outn discn reset qb q RUN \
+        {xl3 xl2 xsn xm10 xm8 xm6 xm4 xm2 xm0b}]
+    set output [inv x$name.xl5 $out ${p}qb]
+
+    # Nets pair up across the middle, the left one first, and VDD on the set buffer pairs
+    # with RUN on the reset buffer. Tracks are listed from the row side, and the nets of
+    # one track mirror each other. A pair that crosses the middle takes two neighbouring
+    # tracks between another such pair (q and qb, then RUN and VDD), so outp and outn each
+    # see their own mirror. The inputs keep clear of CLKI and of RUN, whose rise at
+    # release pulled VINT and CIB.
+    set pairs [list ${p}set ${p}reset ${p}outn ${p}outp ${p}discp ${p}discn ${p}heldp ${p}heldn \
+        ${p}q ${p}qb $inp $inn VDD RUN x$name.xl4/p1 x$name.xl3/p1 x$name.xl1/n1 x$name.xl2/n1]
+    set order [list \
+        n [list VSS [list ${p}tail ${p}set ${p}reset] \
+            [list ${p}discp ${p}discn x$name.xl1/n1 x$name.xl2/n1] [list ${p}heldp ${p}heldn] \
+            ${p}track ${p}strobe CLKI RUN ${p}q ${p}outp ${p}outn ${p}qb VDD $inp $inn] \
+        p [list VDD [list ${p}discp ${p}discn $inp $inn x$name.xl4/p1 x$name.xl3/p1] \
+            [list ${p}set ${p}reset] [list ${p}heldp ${p}heldn] \
+            ${p}trackb ${p}strobe RUN ${p}q ${p}outp ${p}outn ${p}qb shield:VDD]]
+    # nets of both rows that reach their trunk on one sub-channel only
+    set trunkside [list VDD p CLKI n $inp n $inn n]
+
+    set parts [list $logic $drivers $left $right $output]
+    list [lmap part $parts {lindex $part 0}] [lmap part $parts {lindex $part 1}] \
+        [dict create held [list x$name.xcp ${p}heldp x$name.xcn ${p}heldn] \
+            pairs $pairs order $order trunkside $trunkside]
 }
 
 # held-copy capacitor of a comparator, top plate on its net and bottom plate on VSS
 set heldcell [magic::gencell_makecell ${kit}cap_mim_m3_1 w 4.47 l 4.47]
 set heldplate [extent $heldcell "m3"]
-set heldcapm [extent $heldcell "mimcap"]
 set heldtop [extent $heldcell "mimcc"]
 
 # A band is a pmos row over its sub-channel, then the nmos sub-channel over the nmos
 # row. Each net of a row owns one metal 2 track of its sub-channel; a net of both rows
-# is joined by a metal 3 jumper, and a net of the spine runs on to its trunk. Held
-# capacitors sit at the left end of the band and rise on metal 3 to their tracks.
+# is joined by a metal 3 jumper, and a net of the spine runs on to its trunk.
 proc plan {name parts caps} {
-    global plans heldplate heldcapm
+    global plans
     lassign $parts prow nrow
-    set xr 0.0
     if {[llength $caps]} {
-        set xr [expr {0.4 + 0.7 * [llength $caps] + 1.4 + [lindex $heldplate 2] - [lindex $heldcapm 0] + 0.6}]
+        plan_comp $name $prow $nrow $caps
+        return
     }
-    set n [row n $nrow [expr {$xr + 0.8}]]
-    set p [row p $prow [expr {$xr + 0.8}]]
-    dict set plans $name [dict create n $n p $p caps $caps xr $xr \
+    set n [row n $nrow 0.8]
+    set p [row p $prow 0.8]
+    dict set plans $name [dict create n $n p $p caps {} \
         right [expr {max([dict get $n right], [dict get $p right])}]]
+}
+
+# A comparator band from the left: clock logic, the held capacitor of the left half with
+# the strobe and track drivers under it and its riser, the two mirrored halves about
+# x = xc, and the other capacitor with the output inverter under it. The left capacitor
+# is flipped, so that both bottom plate contacts face out. Metal 3 must stay 1.2 um off
+# a plate, so the jumpers of the logic end 1.4 um before the left one and each riser
+# stands 1.4 um beyond its plate.
+proc plan_comp {name prows nrows caps} {
+    global plans heldplate
+    lassign $heldplate platel - plater -
+    foreach side {n p} devices [list $nrows $prows] {
+        lassign $devices logic($side) drivers($side) left($side) right($side) output($side)
+        set logic($side) [row $side $logic($side) 0.8]
+    }
+    set plate [ongrid [expr {max([dict get $logic(n) right], [dict get $logic(p) right]) + 1.4}]]
+    set cx [expr {$plate + $plater}]
+    set rx [ongrid [expr {$cx - $platel + 1.4}]]
+    set x0 [expr {$rx + 0.4}]
+    foreach side {n p} {
+        set drivers($side) [row $side $drivers($side) $plate]
+        if {[dict get $drivers($side) right] > $rx - 0.7} { error "$name: the drivers do not fit under the capacitor" }
+        set left($side) [row $side $left($side) $x0]
+    }
+    set xc [expr {round(200 * (max([dict get $left(n) right], [dict get $left(p) right]) + 0.2)) / 200.0}]
+    set zone [list [expr {$rx - 0.5}] [expr {2 * $xc - $rx + 0.5}]]
+    foreach side {n p} {
+        set right($side) [reflect [row $side $right($side) $x0] $xc]
+        set output($side) [row $side $output($side) [expr {[lindex $zone 1] + 0.2}]]
+        set band($side) [join_rows $side $logic($side) $drivers($side) $left($side) $right($side) $output($side)]
+    }
+    lassign [dict get $caps held] leftcap leftnet rightcap rightnet
+    dict set plans $name [dict create n $band(n) p $band(p) \
+        caps [list [list $leftcap $leftnet $cx flipped $rx] \
+            [list $rightcap $rightnet [expr {2 * $xc - $cx}] cell [expr {2 * $xc - $rx}]]] \
+        order [dict get $caps order] trunkside [dict get $caps trunkside] joins [expr {$plate - 1.4}] \
+        mirror [list $xc [dict get $caps pairs] $zone] \
+        right [expr {max([dict get $output(n) right], [dict get $output(p) right], 2 * $xc - $plate + 0.4)}]]
 }
 
 proc nets_of {name side} {
@@ -379,82 +529,134 @@ proc nets_of {name side} {
 }
 
 proc build {name ybase} {
-    global plans trunkx spine heldcell heldplate heldcapm heldtop
+    global plans trunkx spine heldcell heldplate heldtop
     set plan [dict get $plans $name]
     set n [dict get $plan n]
     set p [dict get $plan p]
-    set xr [dict get $plan xr]
     set right [dict get $plan right]
     set caps [dict get $plan caps]
-    set rail [expr {$xr + 0.3}]
-
-    # held capacitors stacked at the left end: each top plate reaches a metal 3 riser on
-    # the left, kept clear of every capacitor, and the bottom plates share one metal 4 drop
-    # to the substrate rail
-    set risers [dict create]
-    if {[llength $caps]} {
-        set plateh [expr {[lindex $heldplate 3] - [lindex $heldplate 1]}]
-        set cx [expr {0.4 + 0.7 * [llength $caps] + 1.4 - [lindex $heldcapm 0]}]
-        set sx [expr {$cx + [lindex $heldplate 2] - 0.26}]
-        set cy [expr {$ybase + 1.9 - [lindex $heldplate 1]}]
-        set rx 0.4
-        foreach cap $caps {
-            lassign $cap cname net
-            box values [u $cx] [u $cy] [u $cx] [u $cy]
-            getcell $heldcell child 0 0 parent [u $cx] [u $cy]
-            identify $cname
-            rect m4 $rx [expr {$cy - 0.3}] [expr {$cx + [lindex $heldtop 0] + 0.4}] [expr {$cy + 0.3}]
-            via3 $rx $cy
-            dict set risers $net [list $rx $cy]
-            set rx [expr {$rx + 0.7}]
-            set cy [expr {$cy + $plateh + 1.4}]
-        }
-        rect m4 [expr {$sx - 0.24}] [expr {$ybase + 0.1}] [expr {$sx + 0.24}] [expr {$cy - $plateh - 1.4}]
-        rect m3 [expr {$sx - 0.25}] $ybase [expr {$sx + 0.25}] [expr {$ybase + 0.5}]
-        via3 $sx [expr {$ybase + 0.25}]
-        via2 $sx [expr {$ybase + 0.25}]
-        via1 $sx [expr {$ybase + 0.25}]
-    }
-
-    # jumpers for nets on both rows, each at the middle of its pins, kept 0.7 um apart
+    set rail 0.3
     set nspans [spans [dict get $n stubs]]
     set pspans [spans [dict get $p stubs]]
+
+    set partner [dict create]
+    set leftnets {}
+    if {[dict exists $plan mirror]} {
+        lassign [dict get $plan mirror] xc pairs zone
+        foreach {a b} $pairs {
+            dict set partner $a $b
+            dict set partner $b $a
+            lappend leftnets $a
+        }
+    }
+    set risers [dict create]
+    foreach cap $caps { dict set risers [lindex $cap 1] [lindex $cap 4] }
+    set trunkside [expr {[dict exists $plan trunkside] ? [dict get $plan trunkside] : {}}]
+
+    # Jumpers for nets on both rows, each at the middle of its pins, kept 0.7 um apart.
+    # A held net needs none, because its capacitor's riser joins both tracks. In a
+    # mirrored band the left net of a pair places both jumpers, and every other net is
+    # joined in the logic.
     set wanted {}
     dict for {net span} $nspans {
-        if {![dict exists $pspans $net] || [dict exists $trunkx $net]} continue
+        if {![dict exists $pspans $net] || [dict exists $risers $net]} continue
+        if {[dict exists $trunkx $net] && ![dict exists $trunkside $net]} continue
+        if {[dict exists $partner $net] && $net ni $leftnets} continue
         lassign $span a b
         lassign [dict get $pspans $net] c d
-        lappend wanted [list $net [expr {(max($a, $c) + min($b, $d)) / 2.0}]]
+        if {[dict exists $trunkside $net]} {
+            set [expr {[dict get $trunkside $net] eq "n" ? "b" : "d"}] [dict get $trunkx $net]
+        }
+        set lo [expr {max($a, $c)}]
+        set hi [expr {min($b, $d)}]
+        if {[dict exists $partner $net]} {
+            set hi [expr {min($hi, $xc - 0.35)}]
+        } elseif {[dict size $partner]} {
+            set hi [expr {min($hi, [dict get $plan joins])}]
+        }
+        if {[dict size $partner] && $hi < $lo} { error "$name: no place for the jumper of $net" }
+        lappend wanted [list $net [expr {($lo + $hi) / 2.0}]]
     }
     set jumpers [dict create]
     set last -1e9
     foreach item [lsort -real -index 1 $wanted] {
         lassign $item net x
-        set x [expr {max($x, $last + 0.7, $xr + 1.0)}]
+        set x [ongrid [expr {max($x, $last + 0.7, 1.0)}]]
         dict set jumpers $net $x
         set last $x
+    }
+    if {[dict size $partner]} {
+        dict for {net x} $jumpers {
+            if {![dict exists $partner $net]} {
+                if {$x > [dict get $plan joins]} { error "$name: the jumper of $net reaches the capacitor" }
+                continue
+            }
+            if {$x > $xc - 0.35} { error "$name: the jumper of $net reaches the middle" }
+            if {abs($x - [lindex $zone 0] - 0.5) < 0.7} { error "$name: the jumper of $net meets the riser" }
+            dict set jumpers [dict get $partner $net] [expr {2 * $xc - $x}]
+        }
     }
 
     # spans stretched to the rails, jumpers, risers and trunks
     dict set nspans VSS [list $rail [lindex [expr {[dict exists $nspans VSS] ? [dict get $nspans VSS] : [list $rail $rail]}] 1]]
     dict set pspans VDD [list $rail [lindex [expr {[dict exists $pspans VDD] ? [dict get $pspans VDD] : [list $rail $rail]}] 1]]
+    set totrunk [dict create nspans {} pspans {}]
     foreach side {nspans pspans} {
         dict for {net span} [set $side] {
             lassign $span a b
-            if {[dict exists $trunkx $net]} { set b [dict get $trunkx $net] }
-            if {[dict exists $jumpers $net]} {
-                set j [dict get $jumpers $net]
-                set a [expr {min($a, $j)}]
-                set b [expr {max($b, $j)}]
+            if {[dict exists $trunkx $net] && (![dict exists $trunkside $net] || \
+                    "[dict get $trunkside $net]spans" eq $side)} {
+                set b [dict get $trunkx $net]
+                dict lappend totrunk $side $net
             }
-            if {$side eq "nspans" && [dict exists $risers $net]} {
-                set a [expr {min($a, [lindex [dict get $risers $net] 0])}]
+            foreach ends {jumpers risers} {
+                if {[dict exists [set $ends] $net]} {
+                    set j [dict get [set $ends] $net]
+                    set a [expr {min($a, $j)}]
+                    set b [expr {max($b, $j)}]
+                }
             }
             dict set $side $net [list $a $b]
         }
     }
-    lassign [tracks $nspans] nassign ncount
-    lassign [tracks $pspans] passign pcount
+
+    # Every track of the mirrored part is made symmetric. A net runs on over the mirror
+    # image of its partner's run, with an open end where it has no pins.
+    if {[dict size $partner]} {
+        lassign $zone zl zr
+        foreach side {nspans pspans} {
+            set grown [dict create]
+            dict for {net span} [set $side] {
+                set other [expr {[dict exists $partner $net] ? [dict get $partner $net] : $net}]
+                if {![dict exists [set $side] $other]} { error "$name: $net has no partner on its side" }
+                lassign [dict get [set $side] $other] a b
+                set a [expr {max($a, $zl)}]
+                set b [expr {min($b, $zr)}]
+                if {$a > $b} continue
+                lassign $span c d
+                dict set grown $net [list [expr {min($c, 2 * $xc - $b)}] [expr {max($d, 2 * $xc - $a)}]]
+            }
+            set $side [dict merge [set $side] $grown]
+        }
+
+        # a shield is an extra track of a supply over the whole mirrored part
+        foreach {side key} {nspans n pspans p} {
+            foreach group [dict get $plan order $key] {
+                foreach net $group {
+                    if {![string match shield:* $net]} continue
+                    dict set $side $net [list $zl [dict get $trunkx [string range $net 7 end]]]
+                    dict lappend totrunk $side $net
+                }
+            }
+        }
+    }
+    if {[dict exists $plan order]} {
+        lassign [ordered_tracks $nspans [dict get $plan order n]] nassign ncount
+        lassign [ordered_tracks $pspans [dict get $plan order p]] passign pcount
+    } else {
+        lassign [tracks $nspans] nassign ncount
+        lassign [tracks $pspans] passign pcount
+    }
 
     # heights
     set ntop [expr {$ybase + 0.85 - [dict get $n far]}]
@@ -476,21 +678,17 @@ proc build {name ybase} {
             via1 $x $ty
         }
     }
-    foreach {spans assign base} [list $nspans $nassign $nchan $pspans $passign $pchan] {
-        dict for {net span} $spans {
+    foreach {side base} [list nspans $nchan pspans $pchan] {
+        set assign [expr {$side eq "nspans" ? $nassign : $passign}]
+        dict for {net span} [set $side] {
             lassign $span a b
             set ty [expr {$base + [dict get $assign $net] * 0.44}]
             rect m2 [expr {$a - 0.16}] [expr {$ty - 0.13}] [expr {$b + 0.16}] [expr {$ty + 0.13}]
-            if {[dict exists $trunkx $net]} {
+            if {$net in [dict get $totrunk $side]} {
                 via2 $b $ty
-                dict lappend spine $net $ty
+                dict lappend spine [regsub {^shield:} $net ""] $ty
             }
             if {[dict exists $jumpers $net]} { dict lappend jumpers $net $ty }
-            if {$base == $nchan && [dict exists $risers $net]} {
-                lassign [dict get $risers $net] rx ry
-                rect m3 [expr {$rx - 0.17}] [expr {min($ry, $ty) - 0.3}] [expr {$rx + 0.17}] [expr {max($ry, $ty) + 0.3}]
-                via2 $rx $ty
-            }
         }
     }
     dict for {net info} $jumpers {
@@ -498,6 +696,29 @@ proc build {name ybase} {
         rect m3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
         via2 $x $y1
         via2 $x $y2
+    }
+
+    # Held capacitors over the middle of the channel, which only runs under them on
+    # metal 2. The top plate reaches its riser on metal 4, and the riser joins both tracks
+    # of the net. The bottom plate drops on metal 4 at the outer edge to the substrate tap.
+    set cy [ongrid [expr {($nchan + $pchan + ($pcount - 1) * 0.44) / 2.0}]]
+    foreach cap $caps {
+        lassign $cap cname net cx kind rx
+        set side [expr {$kind eq "flipped" ? -1 : 1}]
+        emit [list [list $kind $heldcell $cname $cx $cy]] 0
+        rect m4 $rx [expr {$cy - 0.3}] [expr {$cx + $side * ([lindex $heldtop 0] + 0.4)}] [expr {$cy + 0.3}]
+        via3 $rx $cy
+        set ny [expr {$nchan + [dict get $nassign $net] * 0.44}]
+        set py [expr {$pchan + [dict get $passign $net] * 0.44}]
+        rect m3 [expr {$rx - 0.17}] [expr {min($ny, $cy) - 0.17}] [expr {$rx + 0.17}] [expr {max($py, $cy) + 0.17}]
+        via2 $rx $ny
+        via2 $rx $py
+        set sx [ongrid [expr {$cx + $side * ([lindex $heldplate 2] - 0.26)}]]
+        rect m4 [expr {$sx - 0.24}] [expr {$ybase + 0.1}] [expr {$sx + 0.24}] $cy
+        rect m3 [expr {$sx - 0.25}] $ybase [expr {$sx + 0.25}] [expr {$ybase + 0.5}]
+        via3 $sx [expr {$ybase + 0.25}]
+        via2 $sx [expr {$ybase + 0.25}]
+        via1 $sx [expr {$ybase + 0.25}]
     }
 
     # taps, rails and the well

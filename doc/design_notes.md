@@ -183,7 +183,7 @@ so they stay at two units. The pump bench gives 18.92 uA at ss_cold and 9 V and 
 centre column with its centroid on the array's, Ci around it, Cz, the two phase 1 load units, Cr and a dummy), then
 bands for the two limit comparators, the decision comparator, the OTA (input pair A A B B B B A A between shorted
 dummies) and the switches and logic. SUM, MID, CIB and the floating plates keep an empty track on each side. `make
-layout` gives 0 DRC errors (KLayout and Magic), an LVS match, 13,398 um2 and 1,670 fF of wiring.
+layout` gives 0 DRC errors (KLayout and Magic) and an LVS match.
 
 - The extracted core gave no PEN within 5 cycles at tt: a phase track beside the floating Cs top plate coupled 2 fF
   more of P2E than of P2EB onto it, more charge than a 10 mV error gives. Empty tracks beside the integrator nets and
@@ -197,13 +197,30 @@ layout` gives 0 DRC errors (KLayout and Magic), an LVS match, 13,398 um2 and 1,6
   came in), so the bench takes VCM, the limits and IBOTA from sources.
 - With 100 fF held copies the integral state sat at -30 mV at ff_hot, and corepull failed there with VFB 10 mV above
   VIN; with 40 fF it was met at all three corners on the extracted core (0.52 to 0.55 cycles, `signoff sim
-  signoff/core.toml corepull`). After the phase generator's delay stages became MIM-loaded inverters and its RUN
-  driver was widened, PEN no longer rose within 5 cycles at ff_hot on the extracted core (`signoff run
-  signoff/core.toml` in a clean clone), while the schematic rose in 0.51 cycles but its second core's PEN spiked to
-  2.11 V with VFB above VIN. The cause is not found, and the row stands in `signoff/pending`.
-- The comparator's wiring is still uneven between its sides (discp 5.2 fF against discn 3.9 fF, outp 11.7 fF against
-  outn 13.5 fF), likely a few mV of systematic offset. Magic adds about 77 fF between SUM and CIB and 14 fF between
-  MID and VINT, which lowers k_i by about 1 % and k_p by about 12 %.
+  signoff/core.toml corepull`).
+- Later PEN no longer rose within 5 cycles at ff_hot on the extracted core. The extracted decision comparator had a
+  built-in offset: VINT had to sit +5 to +15 mV (ss_cold), +20 to +30 mV (tt) and +35 to +45 mV (ff_hot) above VCM
+  before PEN rose, against -5 to 0 mV on the schematic (a stepped source on one sampler in copies of the extracted
+  netlist, reltol = 1e-4). Its wiring was uneven: outn 13.5 fF against 11.7 fF on outp, with track, trackb and set
+  beside outn, and discp 5.2 fF against 3.9 fF. The widened RUN driver only made RUN's release edge faster, which took
+  about 6 mV from the first integrator step, the margin by which the old driver had passed. The limit comparators
+  were uneven in the same way. The schematic's 2.11 V spike came from one 0.23 ns solver step that took the whole
+  decision and is gone with reltol = 1e-4.
+- Each comparator is now drawn as a half and its mirror image about the tail, with a held capacitor, a latch-input
+  nor, a set or reset buffer and a sampler on each side, the tail's two fingers one to each side, and every net on a
+  fixed track with its partner's mirror image. outp and outn are 14.25 and 14.08 fF, discp and discn 4.47 and 4.48 fF,
+  heldp and heldn 11.15 and 11.18 fF, and every coupling to a switching net matches its partner's within 0.06 fF. The
+  set and reset buffers differ by 0.9 fF to the rails, because the set buffer's spare input is tied to VDD and the
+  reset buffer's to RUN, which is high while the comparator decides. The extracted offsets are -1 to 0 mV for all
+  three comparators at tt, ss_cold and ff_hot, corepull gives 0.529, 0.550 and 0.521 cycles (the second core's PEN
+  stays under 16 mV), and the core is 13,593 um2.
+- On the way, metal 3 risers 0.5 um from the capacitor's bottom plate broke capm.2b_a, m3.3cd, met3.3d and capm.11 and
+  shorted strobe to VSS in LVS (risers now stand 1.4 um off the plate), unevenly rounded via squares lost their via2
+  cuts (centres are rounded to 0.01 um), and a first balanced version ran the comparator inputs beside CLKI (CIB to
+  CLKI 4.1 fF) and RUN (VINT to RUN 4.35 fF), so the second core raised PEN at tt and a second one met the row a clock
+  late (1.53 cycles). The inputs now run beside VDD and each other, with RUN next to CLKI.
+- Magic adds about 77 fF between SUM and CIB and 14 fF between MID and VINT, which lowers k_i by about 1 % and k_p by
+  about 12 %.
 
 ## Whole circuit
 
@@ -374,9 +391,25 @@ block benches 92 s. Runs with six to ten others beside them cost 57 to 82 CPU se
 wall time: start-up 3,592 s (three runs of 18 us), stress about 3,700 s (three of 17.7 us), trim 2,332 s (each
 sample stopped at its 2.4 us trim run), step about 1,650 s (each corner stopped at its first 7.8 us run), ripple
 1,147 s, pull 446 s, the core's configuration 159 s and the block benches under 80 s. That is 4,141 s over the
-budget, so the ceiling is not met after the three attempts above and stands in `signoff/pending`. On two cores the
-same runs would face less contention (about 46 against 65 to 84 CPU seconds a simulated microsecond here), but that
-run was not made.
+budget, so the ceiling is not met after the three attempts above and stands in `signoff/pending`. `.ci/run` under `taskset -c 0,1` on a clean clone (2026-12-21, commit 1c2410a, which
+differs from the eight-core run above only in the staircase's latch `.ic` and these notes; `signoff` then takes two
+cores) took 6,309 CPU seconds and 55 minutes of wall time, inside the 9,000 s budget and the 120 minutes of a
+two-core landing:
+
+| bench | CPU seconds, tt / ss_cold / ff_hot | simulated us a run | CPU s a simulated us |
+|---|---|---|---|
+| start-up | 593 / 648 / 486 | 18.0 | 27 to 36 |
+| stress | 483 / 525 / 476 | 17.74 | 27 to 30 |
+| step (first run of each corner) | 299 / 399 / 338 | 7.8 | 38 to 51 |
+| trim (first run of each sample) | 389 / 310 / 388 (four samples each) | 2.4 | 27 to 47 |
+| ripple | 214 / 221 / 152 | 5.0 | 30 to 44 |
+| pull | 101 / 83 / 62 | 1.9 to 2.0 | 31 to 52 |
+| block benches and the core's configuration | 144 in all | | |
+
+The same benches cost 13,141 CPU seconds on eight cores, because eight runs at once slow each other down (about 66
+against 40 CPU seconds a simulated microsecond), so the total that `.ci/run` prints depends on the machine. The ripple
+and pull benches have since moved to 0.25 ns steps and the pull to 3.0 us, which adds about 500 CPU seconds on two
+cores (the pull at tt took 138 s, schematic core).
 
 ## Crossings
 
