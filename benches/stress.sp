@@ -3,9 +3,9 @@ device voltages through a full-scale step from a settled 5 V and an EN restart a
 .param vdd=1.8 vddio=3.3 code=8 vin0=0.5 vin1=0.9
 
 * events sized for ss_cold, the slowest slew: the output settles at 9 V about 9.9 us after the step and is back about
-* 6.8 us after EN falls, and each wait grows by about 1 us at VIN = 0.92 V. The run ends 40 ns into a clock period,
-* between its edges, since an excursion that the end cuts off counts in full.
-.param tstep=0.1u enlow={10.4u + 50u*(vin1 - 0.9)} tstop={enlow + 7.34u + 50u*(vin1 - 0.9)}
+* 7.4 us after EN falls, the bias's slow start included, and each wait grows by about 1 us at VIN = 0.92 V. The run
+* ends 40 ns into a clock period, between its edges, since an excursion that the end cuts off counts in full.
+.param tstep=0.1u enlow={10.4u + 50u*(vin1 - 0.9)} tstop={enlow + 7.94u + 50u*(vin1 - 0.9)}
 vvin vinsrc 0 pwl(0 {vin0} {tstep} {vin0} {tstep+1n} {vin1})
 ven ensrc 0 pwl(0 {vdd} {enlow} {vdd} {enlow+1n} 0 {enlow+1.5u} 0 {enlow+1.5u+1n} {vdd})
 ren ensrc en 1k

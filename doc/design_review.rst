@@ -192,7 +192,11 @@ Review of the first cut
      - The strobe overlapped the samplers' tracking at CLKI's fast edge; it now waits for the samplers to open.
        The comparators have 4/0.5 um input pairs (3.9 mV sigma over eight samples). A tripped cycle holds the
        integral state (Ci floats, phase 2's charge reaches Cz alone) and bleeds a sixth of it into Cr, so a trip
-       near the limit moves the output by under 30 mV while a wind-up is still bounded.
+       near the limit moves the output by under 30 mV while a wind-up is still bounded. Two later causes of false
+       trips were found: the 1 ns step cap, under which one 0.3 ns solver step took the samplers' opening, the strobe
+       and P2E's fall together (the ripple and pull benches now run with 0.25 ns steps), and uneven wiring of the
+       drawn comparators, up to +45 mV of offset at ff_hot (each comparator is now drawn as mirrored halves, within
+       1 mV).
      - ``trips_ripple``, ``trips_step``, ``trips_pull`` and ``trips_trim`` (limit trips held at zero, every corner,
        the trim rows on four samples); ``ripple`` row; block bench ``scint`` (``limit_mv``).
    * - C2
@@ -212,14 +216,16 @@ Review of the first cut
      - The -1.6 V was the trapezoidal rule ringing on a few-fF node; the stress run uses xmu = 0.3, and the real
        overshoots found under it were fixed in the phase generator. Stage 10 of the pump is three units, which hold
        4.34 V at a 9.5 V output. The measurement allows a 1.8 V device up to 2.2 V for less than 1 ns and counts
-       anything longer or higher against 1.98 V. Still unmet: 126.8 % at ff_hot in the bias start-up at an EN
-       restart, and the comparators' strobe stack (``signoff/pending``).
+       anything longer or higher against 1.98 V. The bias start-up's pull-up is no longer switched at its gate and
+       the clock gate's nor drives its stack node, so both blocks stay within rating. Still unmet: the comparators'
+       strobe nand stacks and the charge balance's logic stacks (``signoff/pending``).
      - ``stress`` row; ``tests/test_stress.py``.
    * - C4
      - On two cores the signoff run of 16,500 to 25,600 CPU seconds takes 137 to 214 minutes.
      - blocker
-     - A 1 ns step cap in every whole-circuit transient, one stress run, a step bench that finds the regulation
+     - A 1 ns step cap in the long whole-circuit transients, one stress run, a step bench that finds the regulation
        period from its own first run, and each run's CPU time from the kernel's count, printed by ``.ci/run``.
+       ``.ci/run`` under ``taskset -c 0,1`` took 6,309 CPU seconds and 55 minutes.
      - ``python3 -m sprig.cputime`` in ``.ci/run``; ``doc/design_notes.md`` (run time).
    * - C5
      - The set-point and re-enable rows ask for the extracted core, but nothing assigned the extracted netlist to
@@ -242,7 +248,8 @@ Review of the first cut
        limit references sit on the ladder about the driven node. The stall did not appear with the 1 ns step cap in
        a rerun of the committed circuit, which pumped in every cycle from 3.0 to 9.0 us.
      - ``startup_pumping`` (every decision pumps from RUN until the output is within 0.5 V of its set point, every
-       corner); ``function`` and ``function_tt`` rows.
+       corner); ``function`` and ``function_tt`` rows; ``make startup-range`` (VIN = 0.5 and 0.9 V at every corner,
+       recorded in the design notes: 100 % pumping in every run, 18.5 us to 9 V at ss_cold).
    * - C8
      - The start-up measurement took no final-window check, so a run still rising through its last 1.5 us printed
        16.1 us and -143 mV as met.

@@ -83,6 +83,10 @@ so they stay at two units. The pump bench gives 18.92 uA at ss_cold and 9 V and 
   CLKI and RUN 101 %, 5 to 20 mV above 1.98 V for 1 to 2.5 ns. The high-voltage devices hold 98.2 % (the top diode
   well at 10.25 to 10.31 V) and the MIM units 87.9 %. A node held at VDD = 1.98 V read microvolts over the rating and
   merged every edge on it into one long excursion, so pair voltages are read to 1 mV.
+- With the repaired bias (below), which starts 0.2 to 0.3 us later, the ss_cold stress run ended with the output at
+  8.979 V, before it was back at 9 V after the EN restart, and gave no figure. The run is 0.6 us longer (18.34 us).
+  The same runs gave 112.9 % at ff_hot (the comparators' strobe nand stacks) and 104.9 % at tt (a logic stack of the
+  charge balance), extracted core with the mirrored comparators.
 
 ## Integrator, OTA and comparator
 
@@ -293,8 +297,13 @@ and 1.9 mV (0.25 ns).
 With the repaired bias (below) the same 8 V ripple run at tt tripped the upper limit three times at 1 ns (0.68, 1.38
 and 2.68 us) and moved the 0.25 us means over 7.95 to 8.09 V; at 0.25 ns it did not trip, and two 0.5 us windows held
 the bound at 0.94 mV (schematic core, 5 us). The ripple and pull benches, whose rows read the limit cycle itself,
-therefore run with a 0.25 ns cap (about 56 % more CPU a microsecond), and the pull comes at 3.0 us, after the
-integral state has settled from the staircase. Start-up, step, trim and stress keep the 1 ns cap, because the CPU
+therefore run with a 0.25 ns cap (about 56 % more CPU a microsecond). With the mirrored comparators (below) the
+regulated output starts 30 to 70 mV above its final mean and settles over about 3 us, while the integral state moves
+from the staircase's zero to its steady value, so the pull at 3.0 us still failed the settled check at tt and ff_hot
+(6.5 and 12.6 mV between two 0.5 us windows), and the 5 us ripple run failed its final window at ff_hot (halves 6.8
+mV apart). The ripple run is now 7 us and the pull comes at 4.5 us. Then ripple was met at ss_cold (89.0 mV) and
+ff_hot (133.8 mV) and re-enable at ss_cold (1.34 cycles) and ff_hot (1.31 cycles), while tt still failed (a bound
+of 2.19 mV with 2.3 us windows in the ripple run, 5.4 mV between the pull's two windows), extracted core. Start-up, step, trim and stress keep the 1 ns cap, because the CPU
 budget has no room for the finer step there, so their gap patterns and trip counts carry this numerical error, and
 their means about 13 mV against the 0.1 ns runs.
 
@@ -408,8 +417,7 @@ two-core landing:
 
 The same benches cost 13,141 CPU seconds on eight cores, because eight runs at once slow each other down (about 66
 against 40 CPU seconds a simulated microsecond), so the total that `.ci/run` prints depends on the machine. The ripple
-and pull benches have since moved to 0.25 ns steps and the pull to 3.0 us, which adds about 500 CPU seconds on two
-cores (the pull at tt took 138 s, schematic core).
+and pull benches have since moved to 0.25 ns steps and 7 us runs, which were not timed on two cores.
 
 ## Crossings
 
