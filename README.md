@@ -24,36 +24,40 @@ pumps.
 ## Results
 
 The figures below come from one `.ci/run` of a clean clone of this design (`signoff run signoff/sprig.toml` and
-`signoff run signoff/core.toml`, 2026-12-21, 13,141 CPU seconds and 37 minutes on 8 cores), at the corners tt (27 C, 1.8/3.3 V), ss_cold (-30 C, 1.62/3.0 V, res and cap low) and ff_hot
-(100 C, 1.98/3.6 V, res and cap high). Every whole-circuit bench simulates the extracted layout of `sprig_core` with
-the schematics of the other blocks; the block benches are schematic. A row whose runs failed the settled check is not
-measured, and the figures those runs printed are marked unsettled here and given in `signoff/pending`.
+`signoff run signoff/core.toml`, 2026-12-21, 8,047 CPU seconds and 21 minutes on 8 cores), at the corners tt (27 C,
+1.8/3.3 V), ss_cold (-30 C, 1.62/3.0 V, res and cap low) and ff_hot (100 C, 1.98/3.6 V, res and cap high). Every
+whole-circuit bench simulates the extracted layout of `sprig_core` with the schematics of the other blocks; the block
+benches are schematic. A row whose runs failed the settled check is not measured, and the figures those runs printed
+are marked unsettled here and given in `signoff/pending`.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| start-up error at VIN = 0.7 V (function_tt) | +/-150 mV | -48 mV, unsettled | tt | not measured |
-| start-up settling from EN (function) | 20 us | 10.9 us (ss_cold); 7.1 us (tt), 5.8 us (ff_hot), unsettled | all | met at ss_cold only |
-| pumping in every decision from RUN to 0.5 V below the set point (project row) | 100 % | 100 % (ss_cold); 100 %, unsettled (tt, ff_hot) | all | met at ss_cold only |
-| quiescent current, VDD and VDDIO | 400 uA | 213 uA, unsettled | tt | not measured |
-| ripple at 8 V | 300 mV | 108.7 mV (ss_cold); 140 and 208 mV unsettled (tt, ff_hot) | all | met at ss_cold only |
-| program step 0.78 to 0.80 V | 3 us | first instant 0.43, 1.33 and 0.48 us, unsettled | tt, ss_cold, ff_hot | not measured |
-| re-enable after a 100 mV pull | 3 cycles | 1.28 to 1.34 cycles, unsettled | all | not measured |
-| set point after the 7 V trim, 5/7/9 V | +/-100 mV | untrimmed -208 to +17 mV, unsettled | 4 samples, all corners | not measured |
-| integral-limit trips in regulation (project rows) | 0 | 0 in every run, unsettled runs included | all | measured at ss_cold (ripple) |
-| device stress through the full-scale step and an EN restart | 100 % | 126.8 % (bias start-up device) | ff_hot (119.8 % tt, 112.5 % ss_cold) | missed |
+| start-up error at VIN = 0.7 V (function_tt) | +/-150 mV | -49.7 mV | tt | met |
+| start-up settling from EN (function) | 20 us | 7.73, 11.23 and 6.58 us | tt, ss_cold, ff_hot | met |
+| pumping in every decision from RUN to 0.5 V below the set point (project row) | 100 % | 100 % | all | met |
+| quiescent current, VDD and VDDIO | 400 uA | not measured at tt; 209.6 and 236.8 uA at ss_cold and ff_hot | tt | not measured |
+| ripple at 8 V | 300 mV | 89.0 mV (ss_cold), 133.8 mV (ff_hot) | ss_cold, ff_hot | not measured at tt |
+| program step 0.78 to 0.80 V | 3 us | first instant 0.73, 1.33 and 0.08 us, unsettled | tt, ss_cold, ff_hot | not measured |
+| re-enable after a 100 mV pull | 3 cycles | 1.34 cycles (ss_cold), 1.31 cycles (ff_hot) | ss_cold, ff_hot | not measured at tt |
+| set point after the 7 V trim, 5/7/9 V | +/-100 mV | untrimmed -129.5 to +50.1 mV, unsettled | 4 samples, all corners | not measured |
+| integral-limit trips in regulation (project rows) | 0 | 0 in every run, unsettled runs included | all | met at ss_cold and ff_hot (ripple, pull) |
+| device stress through the full-scale step and an EN restart | 100 % | 112.9 % (comparator strobe nand stack) | ff_hot (104.9 % tt, 101.3 % ss_cold) | missed |
 | buffer phase margin, vtap 0.5 and 0.9 V | 55 deg | 67.1 deg | tt, vtap 0.5 | met |
 | OTA phase margin, phase 1 | 60 deg | 65.3 deg | ss_cold | met |
 | OTA phase margin, phase 2 | 60 deg | 89.7 deg | ff_hot | met |
-| bias start-up | 5 us | 0.13 us | ss_cold | met |
-| re-enable of the extracted core alone (reenable_core) | 3 cycles | 0.52 to 0.55 cycles; no rise within 5 cycles at ff_hot | tt, ss_cold | missed at ff_hot (extracted) |
+| bias start-up | 5 us | 0.45 us | ss_cold | met |
+| re-enable of the extracted core alone (reenable_core) | 3 cycles | 0.53, 0.55 and 0.52 cycles | tt, ss_cold, ff_hot | met (extracted) |
 
-The drawn core passes DRC (KLayout and Magic, 0 errors) and LVS, 13,398 um2 with 1,670 fF of wiring, and LVS catches its planted layout fault. The model,
-READY and its flow are not built, so their rows are not measured. The verdict of that run was SIGNOFF OPEN, with
-every unmet item listed in `signoff/pending`.
+The drawn core passes DRC (KLayout and Magic, 0 errors) and LVS at 13,593 um2, LVS catches its planted layout fault,
+and `signoff/core.toml` signs off (SIGNOFF PASS). The model, READY and its flow are not built, so their rows are not
+measured. The verdict of `signoff/sprig.toml` in that run was SIGNOFF OPEN, with every unmet item listed in
+`signoff/pending`.
 
-The set-point, program-step, re-enable, ripple and start-up rows are not measured because their runs fail the settled
-check: the pump's limit cycle does not repeat within 1.25 us, and the windows that hold its partial-period error
-under 2 mV are longer than the runs that the CPU budget allows (`doc/design_notes.md`, limit cycle).
+The set-point and program-step rows, and ripple, quiescent current and re-enable at tt, are not measured because their
+runs fail the settled check: the pump's limit cycle does not repeat within 1.25 us, and the windows that hold its
+partial-period error under 2 mV are longer than the runs that the CPU budget allows (`doc/design_notes.md`, limit
+cycle and time step). The same `.ci/run` of an earlier commit under `taskset -c 0,1` took 6,309 CPU seconds and 55
+minutes; the ripple and pull benches have grown since.
 
 ## Setting up
 

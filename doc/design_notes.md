@@ -387,7 +387,7 @@ went into every bench:
 None was kept. The bench lengths are set by the events and windows that each needs: stress one run of 18 us for
 both its events, the step bench a command bench that takes the regulation period from its first run and stops at the
 first unsettled run (7.3 us a run), trim 2.4 us a run and stopping at its first unsettled run, start-up 18 us, ripple
-5 us, pull about 2 us. Three attempts at the 9,000 s ceiling are recorded here: the 1 ns step cap, the solver options
+7 us and pull about 5 us (both at 0.25 ns steps). Three attempts at the 9,000 s ceiling are recorded here: the 1 ns step cap, the solver options
 above, and the shorter and fail-fast runs.
 
 A whole `signoff run signoff/sprig.toml` of the extracted core with -j 6 on the 8-core machine, before the trim and
@@ -400,10 +400,11 @@ block benches 92 s. Runs with six to ten others beside them cost 57 to 82 CPU se
 wall time: start-up 3,592 s (three runs of 18 us), stress about 3,700 s (three of 17.7 us), trim 2,332 s (each
 sample stopped at its 2.4 us trim run), step about 1,650 s (each corner stopped at its first 7.8 us run), ripple
 1,147 s, pull 446 s, the core's configuration 159 s and the block benches under 80 s. That is 4,141 s over the
-budget, so the ceiling is not met after the three attempts above and stands in `signoff/pending`. `.ci/run` under `taskset -c 0,1` on a clean clone (2026-12-21, commit 1c2410a, which
-differs from the eight-core run above only in the staircase's latch `.ic` and these notes; `signoff` then takes two
-cores) took 6,309 CPU seconds and 55 minutes of wall time, inside the 9,000 s budget and the 120 minutes of a
-two-core landing:
+budget on that machine.
+
+`.ci/run` under `taskset -c 0,1` on a clean clone (2026-12-21, commit 1c2410a, which differs from the eight-core run
+above only in the staircase's latch `.ic` and these notes; `signoff` then takes two cores) took 6,309 CPU seconds
+and 55 minutes of wall time, inside the 9,000 s budget and the 120 minutes of a two-core landing:
 
 | bench | CPU seconds, tt / ss_cold / ff_hot | simulated us a run | CPU s a simulated us |
 |---|---|---|---|
@@ -415,9 +416,13 @@ two-core landing:
 | pull | 101 / 83 / 62 | 1.9 to 2.0 | 31 to 52 |
 | block benches and the core's configuration | 144 in all | | |
 
-The same benches cost 13,141 CPU seconds on eight cores, because eight runs at once slow each other down (about 66
-against 40 CPU seconds a simulated microsecond), so the total that `.ci/run` prints depends on the machine. The ripple
-and pull benches have since moved to 0.25 ns steps and 7 us runs, which were not timed on two cores.
+The same benches had cost 13,141 CPU seconds in the eight-core run above (about 66 against 40 CPU seconds a simulated
+microsecond), so the total that `.ci/run` prints depends on the machine and its load. The ripple and pull benches
+have since moved to 0.25 ns steps and 7 us runs. The last `.ci/run` on a clean clone of commit 1657466 (2026-12-21, eight cores) took 8,047 CPU
+seconds and 21 minutes of wall time: start-up 1,791, stress 1,840 (18.34 us a run), ripple 1,347 (64 CPU s a
+simulated us at 0.25 ns), pull 1,002, step 983, trim 968, the block benches 45 and the core's configuration 72. That
+run was not repeated on two cores. Adding the ripple and pull benches' growth (about 1,500 CPU seconds at the
+eight-core rates) to the two-core run gives about 7,800 CPU seconds and 68 minutes there, an estimate.
 
 ## Crossings
 
