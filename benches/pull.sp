@@ -12,9 +12,9 @@ vmark pull 0 dc 0
 
 .control
 save v(vout) v(pen) v(clk) v(vinsrc) v(vdd) v(xtop.ph1) v(pull) v(xtop.xcore.limh) v(xtop.xcore.liml)
-stop when time > 4.5u
+stop when time > 6.0u
 * 0.25 ns steps: with 1 ns the limit cycle is not converged and the limit comparators can trip falsely
-tran 0.5n 7u 0 0.25n
+tran 0.5n 8.5u 0 0.25n
 let half = v(vdd)[0] / 2
 let was = 0
 let tries = 0

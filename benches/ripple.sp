@@ -9,7 +9,7 @@ ren ensrc en 1k
 .control
 save v(vout) v(pen) v(clk) v(vinsrc) i(vdd) i(vddio) v(xtop.xcore.limh) v(xtop.xcore.liml)
 * 0.25 ns steps: with 1 ns the limit cycle is not converged and the limit comparators can trip falsely
-tran 0.5n 7u 0 0.25n
+tran 0.5n 10u 0 0.25n
 write ripple.raw v(vout) v(pen) v(clk) v(vinsrc) i(vdd) i(vddio) v(xtop.xcore.limh) v(xtop.xcore.liml)
 shell env PYTHONPATH=$ROOT python3 -m sprig.cputime --ngspice
 .endc

@@ -35,12 +35,12 @@ are marked unsettled here and given in `signoff/pending`.
 | start-up error at VIN = 0.7 V (function_tt) | +/-150 mV | -49.7 mV | tt | met |
 | start-up settling from EN (function) | 20 us | 7.73, 11.23 and 6.58 us | tt, ss_cold, ff_hot | met |
 | pumping in every decision from RUN to 0.5 V below the set point (project row) | 100 % | 100 % | all | met |
-| quiescent current, VDD and VDDIO | 400 uA | not measured at tt; 209.6 and 236.8 uA at ss_cold and ff_hot | tt | not measured |
-| ripple at 8 V | 300 mV | 89.0 mV (ss_cold), 133.8 mV (ff_hot) | ss_cold, ff_hot | not measured at tt |
+| quiescent current, VDD and VDDIO | 400 uA | 215.8 uA | tt | met |
+| ripple at 8 V | 300 mV | 133.2 mV (100.7 tt, 89.0 ss_cold); the 150 mV stretch row is met too | ff_hot | met |
 | program step 0.78 to 0.80 V | 3 us | first instant 0.73, 1.33 and 0.08 us, unsettled | tt, ss_cold, ff_hot | not measured |
-| re-enable after a 100 mV pull | 3 cycles | 1.34 cycles (ss_cold), 1.31 cycles (ff_hot) | ss_cold, ff_hot | not measured at tt |
+| re-enable after a 100 mV pull | 3 cycles | 1.34 cycles (1.32 tt, 1.30 ff_hot) | ss_cold | met |
 | set point after the 7 V trim, 5/7/9 V | +/-100 mV | untrimmed -129.5 to +50.1 mV, unsettled | 4 samples, all corners | not measured |
-| integral-limit trips in regulation (project rows) | 0 | 0 in every run, unsettled runs included | all | met at ss_cold and ff_hot (ripple, pull) |
+| integral-limit trips in regulation (project rows) | 0 | 0 in every run, unsettled runs included | all | met in ripple and pull; not measured in step and trim |
 | device stress through the full-scale step and an EN restart | 100 % | 112.9 % (comparator strobe nand stack) | ff_hot (104.9 % tt, 101.3 % ss_cold) | missed |
 | buffer phase margin, vtap 0.5 and 0.9 V | 55 deg | 67.1 deg | tt, vtap 0.5 | met |
 | OTA phase margin, phase 1 | 60 deg | 65.3 deg | ss_cold | met |
@@ -53,8 +53,7 @@ and `signoff/core.toml` signs off (SIGNOFF PASS). The model, READY and its flow 
 measured. The verdict of `signoff/sprig.toml` in that run was SIGNOFF OPEN, with every unmet item listed in
 `signoff/pending`.
 
-The set-point and program-step rows, and ripple, quiescent current and re-enable at tt, are not measured because their
-runs fail the settled check: the pump's limit cycle does not repeat within 1.25 us, and the windows that hold its
+The set-point and program-step rows are not measured because their runs fail the settled check: the pump's limit cycle does not repeat within 1.25 us, and the windows that hold its
 partial-period error under 2 mV are longer than the runs that the CPU budget allows (`doc/design_notes.md`, limit
 cycle and time step). The same `.ci/run` of an earlier commit under `taskset -c 0,1` took 6,309 CPU seconds and 55
 minutes; the ripple and pull benches have grown since.

@@ -301,9 +301,10 @@ therefore run with a 0.25 ns cap (about 56 % more CPU a microsecond). With the m
 regulated output starts 30 to 70 mV above its final mean and settles over about 3 us, while the integral state moves
 from the staircase's zero to its steady value, so the pull at 3.0 us still failed the settled check at tt and ff_hot
 (6.5 and 12.6 mV between two 0.5 us windows), and the 5 us ripple run failed its final window at ff_hot (halves 6.8
-mV apart). The ripple run is now 7 us and the pull comes at 4.5 us. Then ripple was met at ss_cold (89.0 mV) and
-ff_hot (133.8 mV) and re-enable at ss_cold (1.34 cycles) and ff_hot (1.31 cycles), while tt still failed (a bound
-of 2.19 mV with 2.3 us windows in the ripple run, 5.4 mV between the pull's two windows), extracted core. Start-up, step, trim and stress keep the 1 ns cap, because the CPU
+mV apart). With a 7 us ripple run and the pull at 4.5 us, ripple was met at ss_cold (89.0 mV) and ff_hot (133.8 mV) and
+re-enable at ss_cold (1.34 cycles) and ff_hot (1.31 cycles), while tt still failed (a bound of 2.19 mV with 2.3 us
+windows in the ripple run, 5.4 mV between the pull's two windows). The ripple run is now 10 us and the pull comes at
+6.0 us, and tt is met too: ripple 100.7 mV, quiescent current 215.8 uA and re-enable 1.32 cycles, extracted core. Start-up, step, trim and stress keep the 1 ns cap, because the CPU
 budget has no room for the finer step there, so their gap patterns and trip counts carry this numerical error, and
 their means about 13 mV against the 0.1 ns runs.
 
@@ -387,7 +388,7 @@ went into every bench:
 None was kept. The bench lengths are set by the events and windows that each needs: stress one run of 18 us for
 both its events, the step bench a command bench that takes the regulation period from its first run and stops at the
 first unsettled run (7.3 us a run), trim 2.4 us a run and stopping at its first unsettled run, start-up 18 us, ripple
-7 us and pull about 5 us (both at 0.25 ns steps). Three attempts at the 9,000 s ceiling are recorded here: the 1 ns step cap, the solver options
+10 us and pull about 6.5 us (both at 0.25 ns steps). Three attempts at the 9,000 s ceiling are recorded here: the 1 ns step cap, the solver options
 above, and the shorter and fail-fast runs.
 
 A whole `signoff run signoff/sprig.toml` of the extracted core with -j 6 on the 8-core machine, before the trim and
