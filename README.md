@@ -24,7 +24,7 @@ pumps.
 ## Results
 
 The figures below come from one `.ci/run` of a clean clone of this design (`signoff run signoff/sprig.toml` and
-`signoff run signoff/core.toml`, 2026-12-21, 8,047 CPU seconds and 21 minutes on 8 cores), at the corners tt (27 C,
+`signoff run signoff/core.toml`, 2026-12-21, 9,486 CPU seconds and 26 minutes on 8 cores), at the corners tt (27 C,
 1.8/3.3 V), ss_cold (-30 C, 1.62/3.0 V, res and cap low) and ff_hot (100 C, 1.98/3.6 V, res and cap high). Every
 whole-circuit bench simulates the extracted layout of `sprig_core` with the schematics of the other blocks; the block
 benches are schematic. A row whose runs failed the settled check is not measured, and the figures those runs printed
@@ -55,8 +55,9 @@ measured. The verdict of `signoff/sprig.toml` in that run was SIGNOFF OPEN, with
 
 The set-point and program-step rows are not measured because their runs fail the settled check: the pump's limit cycle does not repeat within 1.25 us, and the windows that hold its
 partial-period error under 2 mV are longer than the runs that the CPU budget allows (`doc/design_notes.md`, limit
-cycle and time step). The same `.ci/run` of an earlier commit under `taskset -c 0,1` took 6,309 CPU seconds and 55
-minutes; the ripple and pull benches have grown since.
+cycle and time step). The CPU total of that run is 486 s over the 9,000 s budget, and it follows the machine's load (the run before
+it printed 8,047 s). `.ci/run` of an earlier commit under `taskset -c 0,1` took 6,309 CPU seconds and 55 minutes; the
+ripple and pull benches have grown since.
 
 ## Setting up
 

@@ -421,9 +421,16 @@ The same benches had cost 13,141 CPU seconds in the eight-core run above (about 
 microsecond), so the total that `.ci/run` prints depends on the machine and its load. The ripple and pull benches
 have since moved to 0.25 ns steps and 7 us runs. The last `.ci/run` on a clean clone of commit 1657466 (2026-12-21, eight cores) took 8,047 CPU
 seconds and 21 minutes of wall time: start-up 1,791, stress 1,840 (18.34 us a run), ripple 1,347 (64 CPU s a
-simulated us at 0.25 ns), pull 1,002, step 983, trim 968, the block benches 45 and the core's configuration 72. That
-run was not repeated on two cores. Adding the ripple and pull benches' growth (about 1,500 CPU seconds at the
-eight-core rates) to the two-core run gives about 7,800 CPU seconds and 68 minutes there, an estimate.
+simulated us at 0.25 ns), pull 1,002, step 983, trim 968, the block benches 45 and the core's configuration 72. 
+
+The ripple run then grew to 10 us and the pull to about 6.5 us, so that tt settles too. The last `.ci/run` on a clean
+clone of commit f3d641c (2026-12-21, eight cores) took 9,486 CPU seconds and 26 minutes: start-up 2,113 (37 to 41
+CPU s a simulated us), stress 2,305 (40 to 43), ripple 1,666 (51 to 58), pull 1,061 (49 to 60), trim 1,301, step
+882, the block benches 42 and the core's configuration 116. That is 486 s over the budget, although start-up, stress
+and trim were the same benches as in the run before and cost 18 to 35 % more, so the total follows the load of the
+machine as much as the benches. Neither run was repeated on two cores; adding the ripple and pull benches' growth at
+the eight-core rates (about 1,800 CPU seconds) to the two-core run gives about 8,100 CPU seconds and 70 minutes
+there, an estimate. The budget stands in `signoff/pending` with these figures.
 
 ## Crossings
 
