@@ -328,7 +328,7 @@ microsecond at the end, so the start-up takes about 18.5 us against the 20 us of
 
 ### Stress at the absolute maximum VIN
 
-`make stress-092` (the stress bench with VIN stepped from 0.5 to 0.92 V, 19.7 us, extracted core, 2026-12-21)
+`make stress-092` (the stress bench with VIN stepped from 0.5 to 0.92 V, 19.7 us, extracted core, 2026-12-21, on a commit before the bias, clock gate and comparator layout repairs)
 gave a worst share of 119.8 % at tt, 112.5 % at ss_cold and 126.8 % at ff_hot, each at the bias start-up's injecting
 device (su to vbp) as EN rises again, as at 0.9 V. The high-voltage devices reach 100.0 % at tt, 99.7 % at ss_cold and
 99.4 % at ff_hot (the top diode's well against the substrate), the MIM units 84.5, 83.6 and 89.4 %, and VOUT peaks at
@@ -337,7 +337,7 @@ maximum.
 
 ### Error budget
 
-`make error-budget` (2026-12-21) printed, in mV at 9 V after the 7 V trim: offset 43.0 (scint bench, tt, 20 mismatch
+`make error-budget` (2026-12-21, on a commit before the bias, clock gate and comparator layout repairs) printed, in mV at 9 V after the 7 V trim: offset 43.0 (scint bench, tt, 20 mismatch
 samples from seed 1: mean -2.64 mV and sigma 4.13 mV at VFB, taken as the mean's size plus three sigma, times ten and
 2/7), ratio 18.1 (divider bench, tt, 0.402 % a code), ripple 49.6 (half the spread of the peak-to-peak, 109 to 208
 mV, over the ripple runs at the three corners) and drift 0.0 (the spread of the ripple runs' mean errors, -67.2 to
@@ -436,8 +436,9 @@ there, an estimate. The budget stands in `signoff/pending` with these figures.
 
 The sign-off corners pair the slow process with the lowest supplies and the fast process with the highest. The
 specification's ranges also allow the opposite pairings, and the kit's passives move apart from the transistors, so
-every block bench was run once more, outside CI, at the four corners of `benches/crossings.toml` (`make crossings`).
-Each of them differs from ss_cold or ff_hot in one respect.
+every block bench was run once more, outside CI, at the four corners of `benches/crossings.toml` (`make crossings`,
+on a commit before the bias, clock gate and comparator layout repairs). Each of them differs from ss_cold or ff_hot
+in one respect.
 
 | corner | process | VDD | VDDIO | temperature | res and cap |
 |---|---|---|---|---|---|
