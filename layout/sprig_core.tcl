@@ -232,6 +232,9 @@ proc tracks {spans} {
     return [list $assign [llength $ends]]
 }
 
+# two runs on one track closer than 0.6 um
+proc meets {a b c d} { expr {$a < $d + 0.6 && $c < $b + 0.6} }
+
 # Tracks in a fixed order from the row side, each entry listing the nets of one track.
 # Nets not listed take the lowest track with room.
 proc ordered_tracks {spans order} {
@@ -244,7 +247,7 @@ proc ordered_tracks {spans order} {
             lassign [dict get $spans $net] a b
             foreach other $here {
                 lassign $other c d
-                if {$a < $d + 0.6 && $c < $b + 0.6} { error "$net ($a to $b) meets [lindex $other 2] on its track" }
+                if {[meets $a $b $c $d]} { error "$net ($a to $b) meets [lindex $other 2] on its track" }
             }
             lappend here [list $a $b $net]
             dict set assign $net [llength $taken]
@@ -259,7 +262,7 @@ proc ordered_tracks {spans order} {
             set free 1
             foreach other [lindex $taken $t] {
                 lassign $other c d
-                if {$a < $d + 0.6 && $c < $b + 0.6} { set free 0; break }
+                if {[meets $a $b $c $d]} { set free 0; break }
             }
             if {$free} { set track $t; break }
         }
