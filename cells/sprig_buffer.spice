@@ -15,17 +15,19 @@ xmt tail IBIAS VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 nf=2 ad=1.74 as
 xm1 x INP tail VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xm2 dia INN tail VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* mirror load, diode on the feedback side so that x inverts INP; small so that its pole stays far above the crossover
-xm3 dia dia VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 x dia VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror load, diode on the feedback side so that x inverts INP
+* 4 um gives m6 a low overdrive to copy, and the mirror pole stays far above the crossover
+xm3 dia dia VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 x dia VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* second stage, 50 uA from 10x the bias diode; m6 has 6.7x the mirror's width at 6.7x its current, so that x sits at the diode voltage
-xm6 OUT x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13.3 l=1 nf=2 ad=1.928 as=3.857 pd=13.88 ps=27.76
-xm7 OUT IBIAS VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* second stage, 40 uA from 8x the bias diode, so that the buffer stays under 100 uA when IBBUF runs high with res low
+* m6 has 5.3x the mirror's width at 5.3x its current, so that x sits at the diode voltage
+xm6 OUT x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=21.33 l=1 nf=2 ad=3.093 as=6.186 pd=21.91 ps=43.83
+xm7 OUT IBIAS VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * miller compensation, 0.25 pF for a crossover near 48 MHz
 xcc ccm OUT sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* 3.3 kohm puts the zero near the output pole with Cs on VFB
+* 3.3 kohm, near 1/gm of m6, keeps the zero out of the right half plane
 xrz x ccm VSS sky130_fd_pr__res_high_po w=1 l=9
 
 * wiring

@@ -160,6 +160,13 @@ so they stay at two units. The pump bench gives 18.92 uA at ss_cold and 9 V and 
 - The buffer's first cut (0.5 pF compensation, 10 uA tail, 23 MHz crossover) took 26 ns to settle after a 0.4 V kick
   from Cs. With 0.25 pF, a 15 uA tail and a 50 uA second stage it crosses at 40 to 64 MHz. A 20 uA tail lowered the
   phase margin to 60 degrees without settling faster and was not kept.
+- At ff_hot_rc_low (ff, 1.98 V, 100 C, res and cap low) the buffer drew 101.5 uA against its 100 uA budget, because
+  IBBUF follows the reference resistor (Crossings, below). Its second stage now runs at 8 times the bias diode (40 uA
+  at tt), with a 4 um mirror and a 21.33 um output nmos so that x still sits at the diode voltage. Cutting the second
+  stage and shrinking m6 alone lost 6 degrees of phase margin, because m6 was in strong inversion and its gm fell with
+  its current. The buffer bench on the schematic (VTAP = 0.5 and 0.9 V) then gave 57.6 to 58.7 uA at tt and 88.0 uA
+  at ff_hot_rc_low, the highest of the sign-off and crossing corners, phase margins of 64.0 to 76.0 degrees at every
+  one of them, and settling within 0.65 ns of the old figures.
 - A compensation divider of 0.5, 0.5 and 2.25 pF jumped to 93 % and sagged to 85 %, because the string's own
   capacitance loads the capacitor nodes. With 1.10, 1.00 and 4.30 pF, balanced with half of each section's string
   capacitance at its ends, the tap reaches 90 % of a VOUT step within 7 ns at every corner.
@@ -482,7 +489,7 @@ met. Three budgets were missed. Offsets are taken without mismatch. The buffer's
 | buffer | ss_cold_hv | phase margin 66.6 and 66.7 deg, crossover 72.5 MHz, 76.3 uA, settles in 9.6 ns | met |
 | buffer | ff_hot_lv | 67.4 and 67.9 deg, 38.7 MHz, 63.6 uA, 13.8 ns | met |
 | buffer | ss_cold_rc_high | 72.8 and 74.8 deg, 39.8 MHz, 45.0 uA, 13.3 ns | met |
-| buffer | ff_hot_rc_low | 62.7 and 62.4 deg, 64.8 MHz, 101.5 uA, 12.6 ns | missed, 101.5 uA against 100 uA (100.0 uA at 0.9 V) |
+| buffer | ff_hot_rc_low | 62.7 and 62.4 deg, 64.8 MHz, 101.5 uA, 12.6 ns | missed, 101.5 uA against 100 uA (100.0 uA at 0.9 V); 88.0 uA with the smaller second stage (above) |
 | ota | ss_cold_hv | phase margin 67.1 deg in phase 1 and 91.1 deg in phase 2, phase 2 crossover 52.3 MHz, 73.5 uA | met |
 | ota | ff_hot_lv | 73.7 and 92.3 deg, 28.3 MHz, 61.6 uA | missed, crossover 28.3 MHz against 50 MHz |
 | ota | ss_cold_rc_high | 70.9 and 115.9 deg, 36.6 MHz, 45.1 uA | missed, crossover 36.6 MHz against 50 MHz |
@@ -495,7 +502,8 @@ met. Three budgets were missed. Offsets are taken without mismatch. The buffer's
 The two current misses at ff_hot_rc_low have one cause. The reference current is set by a res_high_po resistor, so
 IBOTA follows the resistor corner, from 9.8 uA at ff_hot (biasstart bench, scratch run of the same deck, schematic)
 to 13.8 uA at ff_hot_rc_low, and the OTA and the buffer mirror it. The specification holds the quiescent current at
-the typical corner only, so no row fails, but both blocks are over their budgets there. The circuits are unchanged.
+the typical corner only, so no row fails, but both blocks were over their budgets there. The buffer has since been
+resized (Bias, buffer and divider) and holds 88.0 uA there, while the OTA is unchanged.
 
 The OTA's phase 2 crossover misses its 50 MHz budget at the sign-off corners too: 38.2 MHz at tt, 63.8 MHz at ss_cold
 and 32.3 MHz at ff_hot (ota bench, scratch runs with the same cells, schematic). Low VDD at ff_hot_lv and the low
