@@ -8,7 +8,7 @@ CONFIG := signoff/sprig.toml
 PACKAGES := numpy scipy pytest matplotlib
 GDS := build/layout/sprig_core.gds
 
-.PHONY: sim test signoff cpu trim error-budget stress-092 startup-range
+.PHONY: sim test signoff cpu trim error-budget stress-092 startup-range trim-long step-long
 
 sim: $(GDS)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at vin=$(VIN)
@@ -27,6 +27,14 @@ error-budget: $(GDS)
 # the absolute maximum VIN at every corner, outside CI
 stress-092: $(GDS)
 	signoff sim $(CONFIG) stress --corner $(subst $(space),$(comma),$(CORNERS)) --at vin1=0.92 --out build/stress-092
+
+# the trim and step benches with runs long enough to settle, at a 0.25 ns step cap and every run simulated, outside CI
+JOBS ?= 6
+trim-long: $(GDS)
+	SPRIG_LONG_RUNS=1 signoff sim $(CONFIG) trim -j $(JOBS) --out build/trim-long
+
+step-long: $(GDS)
+	SPRIG_LONG_RUNS=1 signoff sim $(CONFIG) step -j $(JOBS) --out build/step-long
 
 # start-up at both ends of the VIN range at every corner, outside CI
 startup-range: $(GDS)

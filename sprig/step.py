@@ -1,7 +1,8 @@
 """The program step of VIN from 0.78 to 0.80 V at four instants a quarter of a regulation period apart, run as a
 command bench. The first run steps at a fixed instant, and the PEN rises before its step give the regulation period
 that places the other three. A run that fails the settled check fails the bench, and the runs after it are not
-simulated.
+simulated. With SPRIG_LONG_RUNS=1 (make step-long, outside CI) each step comes LONG_FIRST after the start, at the trim
+bench's long step cap, and all four runs are simulated.
 """
 
 import sys
@@ -12,6 +13,7 @@ from . import measure, post, raw, trim
 
 FROM, TO = 0.78, 0.80
 FIRST = 2.0e-6
+LONG_FIRST = 4.0e-6
 AFTER = 5.8e-6
 PERIOD_FROM = 0.4e-6
 
@@ -32,7 +34,8 @@ def regulation_period(w, stop):
 def main():
     folder, header, netlist = trim.environment("step")
     run = post.Run()
-    results, at = [], FIRST
+    first = LONG_FIRST if trim.long_runs() else FIRST
+    results, at = [], first
     try:
         for quarter in range(4):
             wave = f"../step{quarter}.raw"
@@ -41,9 +44,9 @@ def main():
             if quarter == 0:
                 period = regulation_period(w, at)
             results.append(post.step_run(folder, f"step{quarter}.raw", run))
-            if run.doubts:
+            if run.doubts and not trim.long_runs():
                 break
-            at = FIRST + (quarter + 1) * period / 4
+            at = first + (quarter + 1) * period / 4
         post.step_figures(run, results)
     except (trim.TrimError, raw.RawError, measure.MeasureError) as error:
         sys.exit(f"step: {error}")

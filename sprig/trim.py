@@ -5,6 +5,9 @@ the known step of 0.4 % a code, and the set point is then checked at 5, 7 and 9 
 supplies. Prints the untrimmed error, the code, the three trimmed errors in mV and the limit trips of the four runs.
 Each run lasts RUN_TIME, which must hold the final window of its limit cycle after the start from the staircase. A run
 that fails the settled check fails the sample, and the runs after it are not simulated.
+
+With SPRIG_LONG_RUNS=1 in the environment (make trim-long, outside CI) every run lasts LONG_RUN_TIME at a step cap of
+LONG_STEP, and every run is simulated even after an unsettled one, so that each sample prints all its figures.
 """
 
 import os
@@ -19,6 +22,9 @@ ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.004
 NOMINAL = {"vdd": 1.8, "vddio": 3.3}
 RUN_TIME = 2.4e-6
+STEP_CAP = 1e-9
+LONG_RUN_TIME = 5e-6
+LONG_STEP = 0.25e-9
 SAVED = " ".join(("v(vout)", "v(pen)", "v(clk)", "v(vinsrc)") + post.LIMITS)
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector")
 
@@ -45,6 +51,14 @@ def header_at(text, temperature=None, supplies=None):
     return text
 
 
+def long_runs():
+    return os.environ.get("SPRIG_LONG_RUNS") == "1"
+
+
+def step_cap():
+    return LONG_STEP if long_runs() else STEP_CAP
+
+
 def deck(header, netlist, vin, code, source=None, stop=RUN_TIME, title="trim run", wave="run.raw"):
     """A regulated run on the staircase of VIN (source, a VIN source line, may step it). The extracted core in the
     netlist comes first, so the schematic one that sprig_top.spice includes is ignored."""
@@ -60,7 +74,7 @@ def deck(header, netlist, vin, code, source=None, stop=RUN_TIME, title="trim run
         f'.include "{ROOT}/benches/regulated.inc"',
         ".control",
         f"save {SAVED}",
-        f"tran 0.5n {stop:.4g} 0 1n",
+        f"tran 0.5n {stop:.4g} 0 {step_cap():.4g}",
         f"write {wave} {SAVED}",
         f"shell env PYTHONPATH={ROOT} python3 -m sprig.cputime --ngspice",
         ".endc",
@@ -113,16 +127,17 @@ def main():
     folder, header, netlist = environment("trim")
     doubts = []
     try:
+        stop = LONG_RUN_TIME if long_runs() else RUN_TIME
         trimming = header_at(header, temperature=27, supplies=NOMINAL)
-        mean, trips = simulate(folder, "trim7", deck(trimming, netlist, 0.7, 8), doubts)
+        mean, trips = simulate(folder, "trim7", deck(trimming, netlist, 0.7, 8, stop=stop), doubts)
         untrimmed = 1e3 * (mean - 7.0)
         code = code_for(untrimmed)
         figures = {"untrimmed_mv": untrimmed, "code": code}
         # an unsettled run already fails the sample, so the checks after it are not simulated
         for volts in (5, 7, 9):
-            if doubts:
+            if doubts and not long_runs():
                 break
-            mean, count = simulate(folder, f"check{volts}", deck(header, netlist, volts / 10, code), doubts)
+            mean, count = simulate(folder, f"check{volts}", deck(header, netlist, volts / 10, code, stop=stop), doubts)
             figures[f"err{volts}_mv"] = 1e3 * (mean - volts)
             trips += count
         figures["limit_trips"] = trips

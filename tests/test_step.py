@@ -55,3 +55,13 @@ def test_an_unsettled_first_run_stops_the_bench(signoff, monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines and all(line.startswith("* unsettled run: ") for line in lines)
     assert not (signoff / "step1").exists()
+
+
+def test_long_runs_simulate_all_four_steps(signoff, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_SPICE", "drift")
+    monkeypatch.setenv("SPRIG_LONG_RUNS", "1")
+    with pytest.raises(SystemExit):
+        step.main()
+    assert (signoff / "step3").is_dir()
+    text = (signoff / "step0" / "run.sp").read_text()
+    assert f"pwl(0 0.78 {step.LONG_FIRST:.6g} " in text and " 0 2.5e-10\n" in text

@@ -107,3 +107,15 @@ def test_trim_fails_without_the_limit_outputs(signoff, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         trim.main()
     assert "limh" in str(stop.value.code)
+
+
+def test_long_runs_simulate_every_run_after_an_unsettled_one(signoff, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_SPICE", "drift")
+    monkeypatch.setenv("SPRIG_LONG_RUNS", "1")
+    with pytest.raises(SystemExit):
+        trim.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert all(line.startswith("* unsettled run: ") for line in lines)
+    assert any("err9_mv" in line for line in lines)
+    text = (signoff / "check9" / "run.sp").read_text()
+    assert f"tran 0.5n {trim.LONG_RUN_TIME:.4g} 0 {trim.LONG_STEP:.4g}" in text

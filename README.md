@@ -80,6 +80,8 @@ target that needs the extracted core draws it with Magic.
 | `make layout` | draws `sprig_core`, runs its DRC and LVS and writes `doc/sprig_core_layout.png` |
 | `make stress-092` | the stress bench at VIN = 0.92 V at every corner (recorded in `doc/design_notes.md`) |
 | `make startup-range` | the start-up bench at VIN = 0.5 and 0.9 V at every corner (recorded in `doc/design_notes.md`) |
+| `make trim-long` | the trim bench with 5 us runs at a 0.25 ns step cap, every run simulated (recorded in `doc/design_notes.md`) |
+| `make step-long` | the step bench with its steps 4 us after the start, at a 0.25 ns step cap, all four runs simulated (recorded in `doc/design_notes.md`) |
 | `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges |
 | `make signoff` | the whole `signoff run` of `signoff/sprig.toml` |
 | `make cpu` | the CPU seconds of the last `make signoff`, bench by bench |
