@@ -2,7 +2,8 @@
 
 * strobe, held low while RUN is low. it waits for trackb, so the held copies are open before the
 * strongarm regenerates; a strobe that overlapped the tracking let MID's kick decide the limits.
-xsg1 strobeb CLK RUN trackb VDD VSS sprig_comp_nand3
+* RUN sits at the bottom of the stack, so its stack node is tied to VSS while the comparator runs.
+xsg1 strobeb trackb CLK RUN VDD VSS sprig_comp_nand3
 xsg2 strobe strobeb VDD VSS sprig_comp_driver
 
 * the inputs are sampled onto held copies, opened as CLK rises and closed only once the strobe
@@ -37,6 +38,11 @@ xm7 outn strobe VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xm8 outp strobe VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm9 discp strobe VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm10 discn strobe VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum equalizer, one device in each half and each turned the other way, so that both outputs
+* carry the same junctions. without it the rising low output lifted the high one to 2.12 V for
+* 1.5 ns at ff_hot through the drawn wiring, past the edge allowance.
+xm11 outp strobe outn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm12 outn strobe outp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * set and reset are buffered, because a latch state that loads the regenerating nodes gives the
 * comparator hysteresis. RUN low holds reset.
@@ -56,7 +62,8 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 p
 .subckt sprig_comp_driver Y A VDD VSS
 * strobe driver for the tail and the four precharge devices
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the 1.2 um pmos slows the strobe rise, which kicks the precharged nodes above VDD
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends sprig_comp_driver
 
 .subckt sprig_comp_nand3 Y A B C VDD VSS
@@ -67,6 +74,12 @@ xn3 n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26
 xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xp3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+* minimum pull-ups hold each stack node at VDD whenever its path to VSS is open, so that no node
+* floats. a floating node was kicked below VSS as the devices above it turned off, and with RUN
+* low the rising gates lifted n1 to 2.33 V at ff_hot when only CLK gated its pull-up.
+xp4 n1 B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp5 n1 C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp6 n2 C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends sprig_comp_nand3
 
 .subckt sprig_comp_nor2 Y A B VDD VSS
@@ -75,6 +88,8 @@ xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 
 xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp1 Y A p1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 p1 B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum pull-down on the stack node while xp2 is off, so that it is not kicked above VDD
+xn3 p1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends sprig_comp_nor2
 
 .subckt sprig_comp_buffer Y A B VDD VSS

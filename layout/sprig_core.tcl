@@ -304,9 +304,13 @@ proc inv {prefix y a {wn 0.42} {wp 0.84}} {
     list [list [list ${prefix}p pfet_01v8 $wp 0.15 1 [list VDD $y] $a]] \
         [list [list ${prefix}n nfet_01v8 $wn 0.15 1 [list VSS $y] $a]]
 }
-proc nand2 {prefix y a b {w 0.64}} {
-    list [list [list ${prefix}p1 pfet_01v8 $w 0.15 1 [list VDD $y] $a] \
-               [list ${prefix}p2 pfet_01v8 $w 0.15 1 [list $y VDD] $b]] \
+# Stack nodes are held by minimum devices wherever they would float: in every nor, in
+# the strobe nand and in the charge balance's nand (hold 1).
+proc nand2 {prefix y a b {w 0.64} {hold 0}} {
+    set prow [list [list ${prefix}p1 pfet_01v8 $w 0.15 1 [list VDD $y] $a] \
+        [list ${prefix}p2 pfet_01v8 $w 0.15 1 [list $y VDD] $b]]
+    if {$hold} { set prow [linsert $prow 0 [list ${prefix}p3 pfet_01v8 0.42 0.15 1 [list VDD $prefix/n1] $b]] }
+    list $prow \
          [list [list ${prefix}n1 nfet_01v8 $w 0.15 1 [list $y $prefix/n1] $a] \
                [list ${prefix}n2 nfet_01v8 $w 0.15 1 [list $prefix/n1 VSS] $b]]
 }
@@ -314,10 +318,14 @@ proc nor2 {prefix y a b {wn 0.42}} {
     list [list [list ${prefix}p1 pfet_01v8 1 0.15 1 [list $y $prefix/p1] $a] \
                [list ${prefix}p2 pfet_01v8 1 0.15 1 [list $prefix/p1 VDD] $b]] \
          [list [list ${prefix}n1 nfet_01v8 $wn 0.15 1 [list VSS $y] $a] \
-               [list ${prefix}n2 nfet_01v8 $wn 0.15 1 [list $y VSS] $b]]
+               [list ${prefix}n3 nfet_01v8 0.42 0.15 1 [list $prefix/p1 VSS] $b] \
+               [list ${prefix}n2 nfet_01v8 $wn 0.15 1 [list VSS $y] $b]]
 }
 proc nand3 {prefix y a b c} {
-    list [list [list ${prefix}p1 pfet_01v8 0.64 0.15 1 [list VDD $y] $a] \
+    list [list [list ${prefix}p4 pfet_01v8 0.42 0.15 1 [list VDD $prefix/n1] $b] \
+               [list ${prefix}p5 pfet_01v8 0.42 0.15 1 [list $prefix/n1 VDD] $c] \
+               [list ${prefix}p6 pfet_01v8 0.42 0.15 1 [list VDD $prefix/n2] $c] \
+               [list ${prefix}p1 pfet_01v8 0.64 0.15 1 [list VDD $y] $a] \
                [list ${prefix}p2 pfet_01v8 0.64 0.15 1 [list $y VDD] $b] \
                [list ${prefix}p3 pfet_01v8 0.64 0.15 1 [list VDD $y] $c]] \
          [list [list ${prefix}n1 nfet_01v8 0.84 0.15 1 [list $y $prefix/n1] $a] \
@@ -389,7 +397,7 @@ proc scint {} {
         [inv xscint.xg10 scint/aoff scint/aon] \
         [nor2 xscint.xg11 scint/bon scint/holdb scint/holdlateb] \
         [inv xscint.xg12 scint/boff scint/bon] \
-        [nand2 xscint.xg13 scint/czreset P1B RUN] \
+        [nand2 xscint.xg13 scint/czreset P1B RUN 0.64 1] \
         [inv xscint.xg14 scint/czresetb scint/czreset] \
         [gate xscint.xsfb VFB bottom P2 P2B 4 0.15 2 0.35] \
         [gate xscint.xsin VIN bottom P1 P1B 4 0.15 2 0.35] \
@@ -413,11 +421,12 @@ proc scint {} {
 # on the left, partly under the left capacitor, and the output inverter under the right
 # one. The tail (nf = 2 at l = 0.15) is one finger in each half.
 proc comp_half {name in held mine other disc set q qb tie devices} {
-    lassign $devices latch buffer sampler prechargedisc prechargeout load cross pair tail
+    lassign $devices latch buffer sampler prechargedisc prechargeout equalizer load cross pair tail
     set p $name/
     set core [list \
         [list [list x$name.$prechargedisc pfet_01v8 0.42 0.15 1 [list VDD $p$disc] ${p}strobe] \
               [list x$name.$prechargeout pfet_01v8 0.42 0.15 1 [list VDD $p$mine] ${p}strobe] \
+              [list x$name.$equalizer pfet_01v8 0.42 0.15 1 [list $p$mine $p$other] ${p}strobe] \
               [list x$name.$load pfet_01v8_lvt 1 0.35 1 [list VDD $p$mine] $p$other]] \
         [list [list x$name.$cross nfet_01v8 1 0.2 1 [list $p$disc $p$mine] $p$other] \
               [list x$name.$pair nfet_01v8_lvt 2 0.5 2 [list ${p}tail $p$disc ${p}tail] $p$held] \
@@ -432,15 +441,15 @@ proc comp_half {name in held mine other disc set q qb tie devices} {
 proc comp {name inp inn out} {
     set p $name/
     set logic [collect [list \
-        [nand3 x$name.xsg1 ${p}strobeb CLKI RUN ${p}trackb] \
+        [nand3 x$name.xsg1 ${p}strobeb ${p}trackb CLKI RUN] \
         [nor2 x$name.xtg ${p}track CLKI ${p}strobe 0.84]]]
     set drivers [collect [list \
-        [inv x$name.xsg2 ${p}strobe ${p}strobeb 1 2] \
+        [inv x$name.xsg2 ${p}strobe ${p}strobeb 1 1.2] \
         [inv x$name.xtgb ${p}trackb ${p}track]]]
     set left [comp_half $name $inp heldp outn outp discp set q qb VDD \
-        {xl4 xl1 xsp xm9 xm7 xm5 xm3 xm1 xm0a}]
+        {xl4 xl1 xsp xm9 xm7 xm11 xm5 xm3 xm1 xm0a}]
     set right [comp_half $name $inn heldn outp outn discn reset qb q RUN \
-        {xl3 xl2 xsn xm10 xm8 xm6 xm4 xm2 xm0b}]
+        {xl3 xl2 xsn xm10 xm8 xm12 xm6 xm4 xm2 xm0b}]
     set output [inv x$name.xl5 $out ${p}qb]
 
     # Nets pair up across the middle, the left one first, and VDD on the set buffer pairs
@@ -448,13 +457,15 @@ proc comp {name inp inn out} {
     # one track mirror each other. A pair that crosses the middle takes two neighbouring
     # tracks between another such pair (q and qb, then RUN and VDD), so outp and outn each
     # see their own mirror. The inputs keep clear of CLKI and of RUN, whose rise at
-    # release pulled VINT and CIB.
+    # release pulled VINT and CIB. A VSS shield runs between CLKI and RUN, which lay
+    # side by side with 20.6 fF between them, so that the clock edges do not kick RUN.
     set pairs [list ${p}set ${p}reset ${p}outn ${p}outp ${p}discp ${p}discn ${p}heldp ${p}heldn \
         ${p}q ${p}qb $inp $inn VDD RUN x$name.xl4/p1 x$name.xl3/p1 x$name.xl1/n1 x$name.xl2/n1]
     set order [list \
         n [list VSS [list ${p}tail ${p}set ${p}reset] \
-            [list ${p}discp ${p}discn x$name.xl1/n1 x$name.xl2/n1] [list ${p}heldp ${p}heldn] \
-            ${p}track ${p}strobe CLKI RUN ${p}q ${p}outp ${p}outn ${p}qb VDD $inp $inn] \
+            [list ${p}discp ${p}discn x$name.xl1/n1 x$name.xl2/n1 x$name.xl4/p1 x$name.xl3/p1] \
+            [list ${p}heldp ${p}heldn] \
+            ${p}track ${p}strobe CLKI shield:VSS RUN ${p}q ${p}outp ${p}outn ${p}qb VDD $inp $inn] \
         p [list VDD [list ${p}discp ${p}discn $inp $inn x$name.xl4/p1 x$name.xl3/p1] \
             [list ${p}set ${p}reset] [list ${p}heldp ${p}heldn] \
             ${p}trackb ${p}strobe RUN ${p}q ${p}outp ${p}outn ${p}qb shield:VDD]]
@@ -557,6 +568,7 @@ proc build {name ybase} {
     set trunkside [expr {[dict exists $plan trunkside] ? [dict get $plan trunkside] : {}}]
 
     # Jumpers for nets on both rows, each at the middle of its pins, kept 0.7 um apart.
+    # Where the pins of the two rows do not overlap, the jumper stands between them.
     # A held net needs none, because its capacitor's riser joins both tracks. In a
     # mirrored band the left net of a pair places both jumpers, and every other net is
     # joined in the logic.
@@ -577,7 +589,6 @@ proc build {name ybase} {
         } elseif {[dict size $partner]} {
             set hi [expr {min($hi, [dict get $plan joins])}]
         }
-        if {[dict size $partner] && $hi < $lo} { error "$name: no place for the jumper of $net" }
         lappend wanted [list $net [expr {($lo + $hi) / 2.0}]]
     }
     set jumpers [dict create]
@@ -642,12 +653,14 @@ proc build {name ybase} {
             set $side [dict merge [set $side] $grown]
         }
 
-        # a shield is an extra track of a supply over the whole mirrored part
+        # a shield is an extra track of a supply from the rail to the end of the longest
+        # run on its side, joined to the supply's trunk on the way
         foreach {side key} {nspans n pspans p} {
+            set end [tcl::mathfunc::max {*}[lmap span [dict values [set $side]] {lindex $span 1}]]
             foreach group [dict get $plan order $key] {
                 foreach net $group {
-                    if {![string match shield:* $net]} continue
-                    dict set $side $net [list $zl [dict get $trunkx [string range $net 7 end]]]
+                    if {![regexp {^shield:(.*)$} $net - supply]} continue
+                    dict set $side $net [list $rail [expr {max($end, [dict get $trunkx $supply])}]]
                     dict lappend totrunk $side $net
                 }
             }
@@ -688,8 +701,9 @@ proc build {name ybase} {
             set ty [expr {$base + [dict get $assign $net] * 0.44}]
             rect m2 [expr {$a - 0.16}] [expr {$ty - 0.13}] [expr {$b + 0.16}] [expr {$ty + 0.13}]
             if {$net in [dict get $totrunk $side]} {
-                via2 $b $ty
-                dict lappend spine [regsub {^shield:} $net ""] $ty
+                set trunk [regsub {^shield:} $net ""]
+                via2 [expr {$trunk eq $net ? $b : [dict get $trunkx $trunk]}] $ty
+                dict lappend spine $trunk $ty
             }
             if {[dict exists $jumpers $net]} { dict lappend jumpers $net $ty }
         }
