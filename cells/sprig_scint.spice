@@ -94,9 +94,11 @@ xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=
 .ends sprig_scint_topswitch
 
 .subckt sprig_scint_zeroswitch A B G GB VDD VSS
-* sized so that its charge leaves VINT within 10 mV of MID at every corner
-xn A G B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Minimum devices. The 2 um pair's channel charge, left on Cz at every reset, held the regulated integral state
+* 24 mV below VCM at tt and 46 mV at ff_hot, a few mV inside the lower limit; with these it sits near the middle of
+* the window at every corner. Cz still resets within 0.3 ns.
+xn A G B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends sprig_scint_zeroswitch
 
 .subckt sprig_scint_inv Y A VDD VSS
