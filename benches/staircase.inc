@@ -14,10 +14,19 @@
 * the pump clocks idle, as the clock gate's level shifter has two operating points
 .ic v(xtop.ph1)=0 v(xtop.ph2)={vddio}
 
-* integrator at zero state, and the comparators' latches low through their outputs, which are nets of the core in
-* the schematic and in the extracted layout alike
-.ic v(xtop.xcore.sum)={vdd/2} v(xtop.xcore.mid)={vdd/2} v(xtop.xcore.cib)={vdd/2} v(xtop.xcore.vint)={vdd/2}
+* the integral state across Ci that regulation holds (+19, -5 and -28 mV at ss_cold, tt and ff_hot, 7 V), which
+* follows the pump packet of the corner; the fit is in VDD, which tells the three corners apart
+.param uint0={-0.004 - 0.13*(vdd - 1.8)}
+.ic v(xtop.xcore.sum)={vdd/2} v(xtop.xcore.mid)={vdd/2 + uint0} v(xtop.xcore.cib)={vdd/2 + uint0}
+.ic v(xtop.xcore.vint)={vdd/2 + uint0}
+
+* The comparators' outputs start low. The operating point can still leave a latch inside in the other state, and a
+* limit latch that starts high holds Ci through the first cycle and moves the integral state by up to 40 mV as it
+* lets go, so each latch's q starts low too. It is named as in the schematic and as in the extracted core, and the
+* view that lacks a name ignores it with a warning.
 .ic v(pen)=0 v(xtop.xcore.limh)=0 v(xtop.xcore.liml)=0
+.ic v(xtop.xcore.xhigh.q)=0 v(xtop.xcore.xlow.q)=0 v(xtop.xcore.xdecide.q)=0
+.ic v(xtop.xcore.xhigh_q)=0 v(xtop.xcore.xlow_q)=0 v(xtop.xcore.xdecide_q)=0
 
 * RUN already high, and the clock gate's latch holding PEN low
 .ic v(xtop.xphases.sync1)={vdd} v(xtop.xphases.sync2)={vdd} v(xtop.xgate.held)=0

@@ -94,11 +94,12 @@ xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=
 .ends sprig_scint_topswitch
 
 .subckt sprig_scint_zeroswitch A B G GB VDD VSS
-* Minimum devices. The 2 um pair's channel charge, left on Cz at every reset, held the regulated integral state
-* 24 mV below VCM at tt and 46 mV at ff_hot, a few mV inside the lower limit; with these it sits near the middle of
-* the window at every corner. Cz still resets within 0.3 ns.
-xn A G B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The channel charge left on Cz at every reset sets where the regulated integral state sits in the limit window,
+* and the state spreads over about 45 mV from ss_cold to ff_hot with the pump packet. 1.5 um puts ss_cold and ff_hot
+* about equally far from their limits; 2 um left ff_hot a few mV inside the lower one, and minimum devices ss_cold
+* 11 mV from the upper one.
+xn A G B VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends sprig_scint_zeroswitch
 
 .subckt sprig_scint_inv Y A VDD VSS

@@ -411,7 +411,7 @@ proc scint {} {
         [gate xscint.xsci SUM CIB scint/runb RUN 5 0.15 3 0.35] \
         [gate xscint.xsb SUM MID scint/bon scint/boff 5 0.15 3 0.35] \
         [gate xscint.xsa CIB MID scint/aon scint/aoff 5 0.15 3 0.35] \
-        [gate xscint.xscz MID VINT scint/czreset scint/czresetb 0.42 0.15 0.42 0.35]]
+        [gate xscint.xscz MID VINT scint/czreset scint/czresetb 1.5 0.15 1.5 0.35]]
 }
 
 # StrongARM comparator with held input copies and its output latch. Everything from

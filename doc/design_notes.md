@@ -139,7 +139,29 @@ so they stay at two units. The pump bench gives 18.92 uA at ss_cold and 9 V and 
   (gated by trackb and CLK), a minimum nmos on each nor's stack node and a 1.2 um strobe pmos held the comparator
   devices at 100.05 % with 0.65 to 1.5 ns of decision time. Moving the pins alone failed there (117.6 %), because CLKI
   and trackb fall within 0.1 ns of each other in the whole circuit, and a pull-up gated by RUN alone let n1 float to
-  2.33 V. These six devices a comparator, and the same repair of the charge balance's gates, are not drawn yet.
+  2.33 V. The scratch netlist behind that run gated the pull-ups by CLK and RUN, not by trackb.
+- The repair as drawn: RUN at the bottom of the strobe nand, minimum pmos holding n1 (gated by CLK and by RUN) and n2
+  (gated by RUN) at VDD, a minimum nmos on the stack node of every nor and a minimum pmos on that of every nand of the
+  comparators and the charge balance, and a 1.2 um strobe pmos. With one pull-up on n1 (gated by CLK) n1 still floated
+  while RUN was low and rose to 2.33 V. The drawn comparators then kept outp and outn at 107 % at ff_hot, because the
+  output falling from its reset lifted its partner for 1.5 ns through their wiring; a shield between them took the
+  coupling from 2.74 to 0.91 fF and the share only to 105.3 %. A minimum pmos equalizer between outp and outn, gated
+  by the strobe and drawn as one device turned each way in each half, holds them (decision 1.43 to 1.56 ns at ss_cold
+  and kickback 11.2 to 13.4 mV at ff_hot, comparator bench, schematic). Written as a single device, its unequal
+  junctions gave the schematic comparator an offset large enough that it decided the same way every cycle at
+  ss_cold. The stress run of the extracted core then gave 99.95 % at tt, 98.2 % at ss_cold and 105.5 % at ff_hot
+  (scratch runs of the stress bench), where what is left are logic nets kicked by their neighbours' wiring for a
+  little over the 1 ns edge allowance: LIML with 10.4 fF to the LIMH trunk and a minimum driver, and the charge
+  balance's switch controls beside phase tracks.
+- In steady regulation the integral state (CIB - VCM) held +1.7 mV at ss_cold, -24.4 mV at tt and -46.2 mV at
+  ff_hot, while the decision fell at VINT - VCM of about -8 mV at every corner (7 V, code 8, mismatch sample 1,
+  extracted core, scratch runs of the trim deck at each corner's temperature). The sawtooth of the state reached
+  -49 mV at ff_hot against a lower limit 55 mV below VCM there. The Cz reset switch's channel charge, left on Cz in
+  every phase 1, sets where the state sits: with minimum devices it moved up by about 23 mV at every corner (+22.7,
+  +4.3 and -22.3 mV). The spread of about 45 mV between the corners follows the pump packet, not the switch. With the
+  stack repair as well, minimum devices left ss_cold at +33.6 mV, 11 mV from its upper limit (45 mV at VDD = 1.62 V),
+  and a 1.5 um switch puts the state at +17 to +19, -5.2 and -27.2 mV (ss_cold, tt, ff_hot, no mismatch, scratch runs
+  of the extracted core), 26 to 28 mV from the nearer limit at each corner.
 
 ## Bias, buffer and divider
 
@@ -225,6 +247,14 @@ layout` gives 0 DRC errors (KLayout and Magic) and an LVS match.
   reset buffer's to RUN, which is high while the comparator decides. The extracted offsets are -1 to 0 mV for all
   three comparators at tt, ss_cold and ff_hot, corepull gives 0.529, 0.550 and 0.521 cycles (the second core's PEN
   stays under 16 mV), and the core is 13,593 um2.
+- The stack repair (Integrator, OTA and comparator) adds six devices and the equalizer to each comparator, and a VSS
+  track now runs between RUN and CLKI along each comparator band (20.6 fF between them before, 1.44 fF after; RUN's
+  kick at each clock edge fell from about 38 to 21 mV in the stress run). Devices whose stack nodes sit on both rows
+  with pins that do not overlap get a jumper placed between the rows' pins. outp and outn are 15.63 and 15.40 fF, and
+  four couplings to switching nets differ from their partners' by 0.07 to 0.11 fF (outp to q 3.65 against outn to qb
+  3.76 fF, from wiring stubs that cross the tracks at different heights). The extracted offsets stay within -1 to
+  0 mV at tt, ss_cold and ff_hot. With the minimum Cz reset switch as well, the core is 14,879 um2 and corepull gives
+  0.537, 0.571 and 0.527 cycles at tt, ss_cold and ff_hot (`signoff run signoff/core.toml`, extracted).
 - On the way, metal 3 risers 0.5 um from the capacitor's bottom plate broke capm.2b_a, m3.3cd, met3.3d and capm.11 and
   shorted strobe to VSS in LVS (risers now stand 1.4 um off the plate), unevenly rounded via squares lost their via2
   cuts (centres are rounded to 0.01 um), and a first balanced version ran the comparator inputs beside CLKI (CIB to
@@ -367,6 +397,15 @@ term.
   0.54 V, BIASOK at 0.8 V), so the first microsecond of every regulated bench was a start-up. The staircase file now
   gives the bias nodes `.nodeset` values of a running reference and the integrator and comparator latches `.ic`
   values, and the operating point converges directly.
+- The staircase started the integral state at zero, while regulation holds it at +19, -5 and -28 mV across Ci at
+  ss_cold, tt and ff_hot (1.5 um Cz reset switch, 7 V, scratch runs of the extracted core). Each 10 mV of difference
+  moves the output by about 33 mV, and it decays with k_p/k_i, about 15 cycles, so the output began 30 to 90 mV off
+  its mean and settled over 2 to 3 us. The staircase now starts the state on a fit in VDD, which tells the three
+  sign-off corners apart, and the ss_cold run then settled from its start. The operating point also left the limit
+  latches high in some runs, whose first cycle then held Ci and moved the state by up to 40 mV as it let go, so the
+  latches' q nodes start low as well. At ff_hot the state still moves by about 28 mV in the first cycles, and at tt
+  the 1 ns limit cycle's partial-period bound stays at 3.3 to 3.6 mV through 3 us, so neither settles within the
+  trim bench's 2.4 us (scratch runs of the trim deck, 1 ns step cap).
 - `save` in a control block is lost at `reset`, so the step bench's four runs wrote every node (320 MB each). Each run
   now saves its four vectors again.
 - Vectors made with `let` in an ngspice control block are lost at the next analysis, so values carried between the
