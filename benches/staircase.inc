@@ -20,13 +20,9 @@
 .ic v(xtop.xcore.sum)={vdd/2} v(xtop.xcore.mid)={vdd/2 + uint0} v(xtop.xcore.cib)={vdd/2 + uint0}
 .ic v(xtop.xcore.vint)={vdd/2 + uint0}
 
-* The comparators' outputs start low. The operating point can still leave a latch inside in the other state, and a
-* limit latch that starts high holds Ci through the first cycle and moves the integral state by up to 40 mV as it
-* lets go, so each latch's q starts low too. It is named as in the schematic and as in the extracted core, and the
-* view that lacks a name ignores it with a warning.
+* The comparators' outputs start low, which still leaves the latches inside free to pick either state in the
+* operating point. A limit latch that starts high holds Ci through the first cycle, which the trip count skips.
 .ic v(pen)=0 v(xtop.xcore.limh)=0 v(xtop.xcore.liml)=0
-.ic v(xtop.xcore.xhigh.q)=0 v(xtop.xcore.xlow.q)=0 v(xtop.xcore.xdecide.q)=0
-.ic v(xtop.xcore.xhigh_q)=0 v(xtop.xcore.xlow_q)=0 v(xtop.xcore.xdecide_q)=0
 
 * RUN already high, and the clock gate's latch holding PEN low
 .ic v(xtop.xphases.sync1)={vdd} v(xtop.xphases.sync2)={vdd} v(xtop.xgate.held)=0

@@ -401,11 +401,13 @@ term.
   ss_cold, tt and ff_hot (1.5 um Cz reset switch, 7 V, scratch runs of the extracted core). Each 10 mV of difference
   moves the output by about 33 mV, and it decays with k_p/k_i, about 15 cycles, so the output began 30 to 90 mV off
   its mean and settled over 2 to 3 us. The staircase now starts the state on a fit in VDD, which tells the three
-  sign-off corners apart, and the ss_cold run then settled from its start. The operating point also left the limit
-  latches high in some runs, whose first cycle then held Ci and moved the state by up to 40 mV as it let go, so the
-  latches' q nodes start low as well. At ff_hot the state still moves by about 28 mV in the first cycles, and at tt
-  the 1 ns limit cycle's partial-period bound stays at 3.3 to 3.6 mV through 3 us, so neither settles within the
-  trim bench's 2.4 us (scratch runs of the trim deck, 1 ns step cap).
+  sign-off corners apart. In scratch runs of the trim deck (7 V, 1 ns step cap, 3 us, no mismatch) the tt run then
+  passed the settled check from 2.0 us on and the ss_cold run from 3.0 us (a bound of 2.21 mV at 2.4 us), against
+  neither within 3 us from the old start, while ff_hot still failed at 3 us (7.98 mV). The operating point leaves
+  the limit latches high in some runs, and that first cycle holds Ci and moves the state by up to 40 mV as it lets
+  go. An `.ic` on the latches' q nodes can't name them in both views (xhigh.q in the schematic, xhigh_q in the
+  extracted core), and the warning for the missing name voids a signoff run, so the latches are left to the
+  operating point.
 - `save` in a control block is lost at `reset`, so the step bench's four runs wrote every node (320 MB each). Each run
   now saves its four vectors again.
 - Vectors made with `let` in an ngspice control block are lost at the next analysis, so values carried between the
