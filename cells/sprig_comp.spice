@@ -48,9 +48,9 @@ xm12 outn strobe outp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * comparator hysteresis. RUN low holds reset.
 xl1 set outn VDD VDD VSS sprig_comp_buffer
 xl2 reset outp RUN VDD VSS sprig_comp_buffer
-xl3 q reset qb VDD VSS sprig_comp_nor2
-xl4 qb set q VDD VSS sprig_comp_nor2
-xl5 OUT qb VDD VSS sprig_comp_inv
+xl3 q reset qb VDD VSS sprig_comp_latch
+xl4 qb set q VDD VSS sprig_comp_latch
+xl5 OUT qb VDD VSS sprig_comp_outdriver
 .ends sprig_comp
 
 .subckt sprig_comp_inv Y A VDD VSS
@@ -58,6 +58,12 @@ xl5 OUT qb VDD VSS sprig_comp_inv
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends sprig_comp_inv
+
+.subckt sprig_comp_outdriver Y A VDD VSS
+* three times minimum, for the 60 fF output net, which the other nets of the spine kicked past the rails
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+.ends sprig_comp_outdriver
 
 .subckt sprig_comp_driver Y A VDD VSS
 * strobe driver for the tail and the four precharge devices
@@ -73,13 +79,16 @@ xn2 n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 
 xn3 n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xp3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-* minimum pull-ups hold each stack node at VDD whenever its path to VSS is open, so that no node
+* RUN's pull-up is the only one on as CLK rises while RUN is low; at 0.64 um the clock edge held strobeb
+* above VDD for 1.1 ns at ff_hot
+xp3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-ups hold each stack node at VDD whenever its path to VSS is open, so that no node
 * floats. a floating node was kicked below VSS as the devices above it turned off, and with RUN
 * low the rising gates lifted n1 to 2.33 V at ff_hot when only CLK gated its pull-up.
 xp4 n1 B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp5 n1 C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp6 n2 C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the two held by RUN are 1 um, because with RUN low the clock and trackb edges lifted the stack past VDD for 1 ns
+xp5 n1 C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp6 n2 C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sprig_comp_nand3
 
 .subckt sprig_comp_nor2 Y A B VDD VSS
@@ -88,9 +97,19 @@ xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 
 xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp1 Y A p1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 p1 B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum pull-down on the stack node while xp2 is off, so that it is not kicked above VDD
-xn3 p1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pull-down on the stack node while xp2 is off, so that it is not kicked past a rail
+xn3 p1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends sprig_comp_nor2
+
+.subckt sprig_comp_latch Y A B VDD VSS
+xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* 2 um pmos stack, so that RUN's fall does not hold the high output past VDD
+xp1 Y A p1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 p1 B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* at the minimum width the stack node stayed below VSS for 1.1 ns at ff_hot
+xn3 p1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends sprig_comp_latch
 
 .subckt sprig_comp_buffer Y A B VDD VSS
 * minimum nand, a light and equal load on both latch outputs

@@ -60,25 +60,27 @@ xsr4 VCM bleedbottom P2 P2B VDD VSS sprig_scint_topswitch
 xscz MID VINT czreset czresetb VDD VSS sprig_scint_zeroswitch
 xsci SUM CIB runb RUN VDD VSS sprig_scint_topswitch
 
-* trip, latched with the comparators for the cycle
-xg1 runb RUN VDD VSS sprig_scint_inv
-xg2 notrip LIMH LIML VDD VSS sprig_scint_nor2
-xg3 hold notrip VDD VSS sprig_scint_inv
+* trip, latched with the comparators for the cycle. the gates that drive a switch or a long net are
+* stronger than minimum, because the limit and phase wiring beside them held minimum ones past a rail
+* for over 1 ns at ff_hot
+xg1 runb RUN VDD VSS sprig_scint_stronginv
+xg2 notrip LIMH LIML VDD VSS sprig_scint_strongnor2
+xg3 hold notrip VDD VSS sprig_scint_stronginv
 xg4 bleed notrip P1B VDD VSS sprig_scint_nor2
-xg5 bleedb bleed VDD VSS sprig_scint_inv
+xg5 bleedb bleed VDD VSS sprig_scint_bleeddriver
 
 * break before make, so that Ci is never shorted through both switches
 xg6 holdb hold VDD VSS sprig_scint_inv
 xg7 holdlate holdb VDD VSS sprig_scint_inv
 xg8 holdlateb holdlate VDD VSS sprig_scint_inv
-xg9 aon hold holdlate VDD VSS sprig_scint_nor2
-xg10 aoff aon VDD VSS sprig_scint_inv
-xg11 bon holdb holdlateb VDD VSS sprig_scint_nor2
-xg12 boff bon VDD VSS sprig_scint_inv
+xg9 aon hold holdlate VDD VSS sprig_scint_strongnor2
+xg10 aoff aon VDD VSS sprig_scint_stronginv
+xg11 bon holdb holdlateb VDD VSS sprig_scint_strongnor2
+xg12 boff bon VDD VSS sprig_scint_stronginv
 
 * cz reset in phase 1
 xg13 czreset P1B RUN VDD VSS sprig_scint_nand2
-xg14 czresetb czreset VDD VSS sprig_scint_inv
+xg14 czresetb czreset VDD VSS sprig_scint_stronginv
 .ends sprig_scint
 
 .subckt sprig_scint_bottomswitch A B G GB VDD VSS
@@ -108,14 +110,27 @@ xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 p
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends sprig_scint_inv
 
+.subckt sprig_scint_stronginv Y A VDD VSS
+* twice the minimum inverter
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends sprig_scint_stronginv
+
+.subckt sprig_scint_bleeddriver Y A VDD VSS
+* three times the minimum inverter, for the two 3 um pmos gates of the bleed switches
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+.ends sprig_scint_bleeddriver
+
 .subckt sprig_scint_nand2 Y A B VDD VSS
-* stacked nmos doubled
-xn1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xn2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-* minimum pull-up on the stack node while xn2 is off, so that it is not kicked below VSS
-xp3 n1 B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 1 um, so that the phase tracks beside czreset do not hold it past a rail
+xn1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-up on the stack node while xn2 is off, so that it is not kicked past VDD. at the minimum width
+* P1B's edges held it above VDD for 1 ns while RUN was low
+xp3 n1 B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sprig_scint_nand2
 
 .subckt sprig_scint_nor2 Y A B VDD VSS
@@ -127,3 +142,12 @@ xp2 p1 B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 * minimum pull-down on the stack node while xp2 is off, so that it is not kicked above VDD
 xn3 p1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends sprig_scint_nor2
+
+.subckt sprig_scint_strongnor2 Y A B VDD VSS
+* 3 um stacked pmos, which the phase kicks on the output held past VDD at 1 and 2 um
+xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp1 Y A p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2 p1 B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn3 p1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends sprig_scint_strongnor2

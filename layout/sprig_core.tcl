@@ -304,30 +304,30 @@ proc inv {prefix y a {wn 0.42} {wp 0.84}} {
     list [list [list ${prefix}p pfet_01v8 $wp 0.15 1 [list VDD $y] $a]] \
         [list [list ${prefix}n nfet_01v8 $wn 0.15 1 [list VSS $y] $a]]
 }
-# Stack nodes are held by minimum devices wherever they would float: in every nor, in
-# the strobe nand and in the charge balance's nand (hold 1).
+# Stack nodes are held wherever they would float: in every nor, in the strobe nand and
+# in the charge balance's nand (hold 1), whose holder is as wide as its stack.
 proc nand2 {prefix y a b {w 0.64} {hold 0}} {
     set prow [list [list ${prefix}p1 pfet_01v8 $w 0.15 1 [list VDD $y] $a] \
         [list ${prefix}p2 pfet_01v8 $w 0.15 1 [list $y VDD] $b]]
-    if {$hold} { set prow [linsert $prow 0 [list ${prefix}p3 pfet_01v8 0.42 0.15 1 [list VDD $prefix/n1] $b]] }
+    if {$hold} { set prow [linsert $prow 0 [list ${prefix}p3 pfet_01v8 $w 0.15 1 [list VDD $prefix/n1] $b]] }
     list $prow \
          [list [list ${prefix}n1 nfet_01v8 $w 0.15 1 [list $y $prefix/n1] $a] \
                [list ${prefix}n2 nfet_01v8 $w 0.15 1 [list $prefix/n1 VSS] $b]]
 }
-proc nor2 {prefix y a b {wn 0.42}} {
-    list [list [list ${prefix}p1 pfet_01v8 1 0.15 1 [list $y $prefix/p1] $a] \
-               [list ${prefix}p2 pfet_01v8 1 0.15 1 [list $prefix/p1 VDD] $b]] \
+proc nor2 {prefix y a b {wn 0.42} {wp 1} {wh 0.42}} {
+    list [list [list ${prefix}p1 pfet_01v8 $wp 0.15 1 [list $y $prefix/p1] $a] \
+               [list ${prefix}p2 pfet_01v8 $wp 0.15 1 [list $prefix/p1 VDD] $b]] \
          [list [list ${prefix}n1 nfet_01v8 $wn 0.15 1 [list VSS $y] $a] \
-               [list ${prefix}n3 nfet_01v8 0.42 0.15 1 [list $prefix/p1 VSS] $b] \
+               [list ${prefix}n3 nfet_01v8 $wh 0.15 1 [list $prefix/p1 VSS] $b] \
                [list ${prefix}n2 nfet_01v8 $wn 0.15 1 [list VSS $y] $b]]
 }
 proc nand3 {prefix y a b c} {
     list [list [list ${prefix}p4 pfet_01v8 0.42 0.15 1 [list VDD $prefix/n1] $b] \
-               [list ${prefix}p5 pfet_01v8 0.42 0.15 1 [list $prefix/n1 VDD] $c] \
-               [list ${prefix}p6 pfet_01v8 0.42 0.15 1 [list VDD $prefix/n2] $c] \
+               [list ${prefix}p5 pfet_01v8 1 0.15 1 [list $prefix/n1 VDD] $c] \
+               [list ${prefix}p6 pfet_01v8 1 0.15 1 [list VDD $prefix/n2] $c] \
                [list ${prefix}p1 pfet_01v8 0.64 0.15 1 [list VDD $y] $a] \
                [list ${prefix}p2 pfet_01v8 0.64 0.15 1 [list $y VDD] $b] \
-               [list ${prefix}p3 pfet_01v8 0.64 0.15 1 [list VDD $y] $c]] \
+               [list ${prefix}p3 pfet_01v8 2 0.15 1 [list VDD $y] $c]] \
          [list [list ${prefix}n1 nfet_01v8 0.84 0.15 1 [list $y $prefix/n1] $a] \
                [list ${prefix}n2 nfet_01v8 0.84 0.15 1 [list $prefix/n1 $prefix/n2] $b] \
                [list ${prefix}n3 nfet_01v8 0.84 0.15 1 [list $prefix/n2 VSS] $c]]
@@ -385,20 +385,20 @@ proc ota {} {
 # the right end, next to the spine, so that no phase track runs along them
 proc scint {} {
     collect [list \
-        [inv xscint.xg1 scint/runb RUN] \
-        [nor2 xscint.xg2 scint/notrip LIMH LIML] \
-        [inv xscint.xg3 scint/hold scint/notrip] \
+        [inv xscint.xg1 scint/runb RUN 0.84 1.68] \
+        [nor2 xscint.xg2 scint/notrip LIMH LIML 0.84 3] \
+        [inv xscint.xg3 scint/hold scint/notrip 0.84 1.68] \
         [nor2 xscint.xg4 scint/bleed scint/notrip P1B] \
-        [inv xscint.xg5 scint/bleedb scint/bleed] \
+        [inv xscint.xg5 scint/bleedb scint/bleed 1.26 2.52] \
         [inv xscint.xg6 scint/holdb scint/hold] \
         [inv xscint.xg7 scint/holdlate scint/holdb] \
         [inv xscint.xg8 scint/holdlateb scint/holdlate] \
-        [nor2 xscint.xg9 scint/aon scint/hold scint/holdlate] \
-        [inv xscint.xg10 scint/aoff scint/aon] \
-        [nor2 xscint.xg11 scint/bon scint/holdb scint/holdlateb] \
-        [inv xscint.xg12 scint/boff scint/bon] \
-        [nand2 xscint.xg13 scint/czreset P1B RUN 0.64 1] \
-        [inv xscint.xg14 scint/czresetb scint/czreset] \
+        [nor2 xscint.xg9 scint/aon scint/hold scint/holdlate 0.84 3] \
+        [inv xscint.xg10 scint/aoff scint/aon 0.84 1.68] \
+        [nor2 xscint.xg11 scint/bon scint/holdb scint/holdlateb 0.84 3] \
+        [inv xscint.xg12 scint/boff scint/bon 0.84 1.68] \
+        [nand2 xscint.xg13 scint/czreset P1B RUN 1 1] \
+        [inv xscint.xg14 scint/czresetb scint/czreset 0.84 1.68] \
         [gate xscint.xsfb VFB bottom P2 P2B 4 0.15 2 0.35] \
         [gate xscint.xsin VIN bottom P1 P1B 4 0.15 2 0.35] \
         [gate xscint.xsl VINT p1load P1 P1B 4 0.15 2 0.35] \
@@ -432,7 +432,7 @@ proc comp_half {name in held mine other disc set q qb tie devices} {
               [list x$name.$pair nfet_01v8_lvt 2 0.5 2 [list ${p}tail $p$disc ${p}tail] $p$held] \
               [list x$name.$tail nfet_01v8 2 0.15 1 [list VSS ${p}tail] ${p}strobe]]]
     collect [list \
-        [nor2 x$name.$latch $p$qb $p$set $p$q 0.84] \
+        [nor2 x$name.$latch $p$qb $p$set $p$q 0.84 2 0.84] \
         [nand2 x$name.$buffer $p$set $p$mine $tie 0.42] \
         [gate x$name.$sampler $in $p$held ${p}track ${p}trackb 0.42 0.15 0.42 0.35] \
         $core]
@@ -442,7 +442,7 @@ proc comp {name inp inn out} {
     set p $name/
     set logic [collect [list \
         [nand3 x$name.xsg1 ${p}strobeb ${p}trackb CLKI RUN] \
-        [nor2 x$name.xtg ${p}track CLKI ${p}strobe 0.84]]]
+        [nor2 x$name.xtg ${p}track CLKI ${p}strobe 0.84 1 0.84]]]
     set drivers [collect [list \
         [inv x$name.xsg2 ${p}strobe ${p}strobeb 1 1.2] \
         [inv x$name.xtgb ${p}trackb ${p}track]]]
@@ -450,7 +450,7 @@ proc comp {name inp inn out} {
         {xl4 xl1 xsp xm9 xm7 xm11 xm5 xm3 xm1 xm0a}]
     set right [comp_half $name $inn heldn outp outn discn reset qb q RUN \
         {xl3 xl2 xsn xm10 xm8 xm12 xm6 xm4 xm2 xm0b}]
-    set output [inv x$name.xl5 $out ${p}qb]
+    set output [inv x$name.xl5 $out ${p}qb 1.26 2.52]
 
     # Nets pair up across the middle, the left one first, and VDD on the set buffer pairs
     # with RUN on the reset buffer. Tracks are listed from the row side, and the nets of
@@ -459,16 +459,18 @@ proc comp {name inp inn out} {
     # see their own mirror. The inputs keep clear of CLKI and of RUN, whose rise at
     # release pulled VINT and CIB. A VSS shield runs between CLKI and RUN, which lay
     # side by side with 20.6 fF between them, so that the clock edges do not kick RUN.
+    # Shields also separate q from outp and qb from outn, because the slow latch edge held
+    # the precharged output above VDD for 1.2 ns at ff_hot.
     set pairs [list ${p}set ${p}reset ${p}outn ${p}outp ${p}discp ${p}discn ${p}heldp ${p}heldn \
         ${p}q ${p}qb $inp $inn VDD RUN x$name.xl4/p1 x$name.xl3/p1 x$name.xl1/n1 x$name.xl2/n1]
     set order [list \
         n [list VSS [list ${p}tail ${p}set ${p}reset] \
             [list ${p}discp ${p}discn x$name.xl1/n1 x$name.xl2/n1 x$name.xl4/p1 x$name.xl3/p1] \
             [list ${p}heldp ${p}heldn] \
-            ${p}track ${p}strobe CLKI shield:VSS RUN ${p}q ${p}outp ${p}outn ${p}qb VDD $inp $inn] \
+            ${p}track ${p}strobe CLKI shield:VSS RUN ${p}q shield:VSS:q ${p}outp ${p}outn shield:VSS:qb ${p}qb VDD $inp $inn] \
         p [list VDD [list ${p}discp ${p}discn $inp $inn x$name.xl4/p1 x$name.xl3/p1] \
             [list ${p}set ${p}reset] [list ${p}heldp ${p}heldn] \
-            ${p}trackb ${p}strobe RUN ${p}q ${p}outp ${p}outn ${p}qb shield:VDD]]
+            ${p}trackb ${p}strobe RUN ${p}q shield:VDD:q ${p}outp ${p}outn shield:VDD:qb ${p}qb shield:VDD]]
     # nets of both rows that reach their trunk on one sub-channel only
     set trunkside [list VDD p CLKI n $inp n $inn n]
 
@@ -659,7 +661,7 @@ proc build {name ybase} {
             set end [tcl::mathfunc::max {*}[lmap span [dict values [set $side]] {lindex $span 1}]]
             foreach group [dict get $plan order $key] {
                 foreach net $group {
-                    if {![regexp {^shield:(.*)$} $net - supply]} continue
+                    if {![regexp {^shield:([^:]*)} $net - supply]} continue
                     dict set $side $net [list $rail [expr {max($end, [dict get $trunkx $supply])}]]
                     dict lappend totrunk $side $net
                 }
@@ -701,7 +703,7 @@ proc build {name ybase} {
             set ty [expr {$base + [dict get $assign $net] * 0.44}]
             rect m2 [expr {$a - 0.16}] [expr {$ty - 0.13}] [expr {$b + 0.16}] [expr {$ty + 0.13}]
             if {$net in [dict get $totrunk $side]} {
-                set trunk [regsub {^shield:} $net ""]
+                set trunk [regsub {^shield:([^:]*).*$} $net {\1}]
                 via2 [expr {$trunk eq $net ? $b : [dict get $trunkx $trunk]}] $ty
                 dict lappend spine $trunk $ty
             }
@@ -875,7 +877,9 @@ foreach name $order {
 foreach net {SUM MID CIB VINT top bottom p1load bleedtop bleedbottom VSS} { dict set regions $net array 1 }
 # The integrator's nets come first, then a VSS shield, the references, a VDD shield, the
 # slow logic and the clocks last, so that no phase trunk runs beside SUM, MID or a bias.
-set trunks {SUM MID CIB VINT top bottom p1load bleedtop bleedbottom VSS VCM VLIMH VLIML IBOTA VIN VFB VDD RUN LIMH LIML PEN}
+# RUN runs between the two limits, which lay side by side with 10.5 fF between them, so
+# that each limit's edge no longer pushes the other past a rail.
+set trunks {SUM MID CIB VINT top bottom p1load bleedtop bleedbottom VSS VCM VLIMH VLIML IBOTA VIN VFB VDD LIML RUN LIMH PEN}
 set clocks {CLKI P1 P1B P1E P1EB P2 P2B P2E P2EB}
 foreach net [dict keys $regions] {
     if {$net in $trunks || $net in $clocks} continue

@@ -153,6 +153,20 @@ so they stay at two units. The pump bench gives 18.92 uA at ss_cold and 9 V and 
   (scratch runs of the stress bench), where what is left are logic nets kicked by their neighbours' wiring for a
   little over the 1 ns edge allowance: LIML with 10.4 fF to the LIMH trunk and a minimum driver, and the charge
   balance's switch controls beside phase tracks.
+- After that repair the ff_hot stress run's worst devices were logic nets held past a rail for a little over 1 ns by
+  their neighbours' wiring. LIML fell below VSS for 1.24 ns, kicked through 10.5 fF by LIMH's slow fall (a minimum
+  driver on 62 fF) while P1B fell. Each comparator's output now has a 3x driver, and the spine's trunks run in the
+  order VDD, LIML, RUN, LIMH, PEN, so that the strongly driven RUN separates the limits (LIML to LIMH 1.81 fF). Putting
+  PEN between the limits had left LIML beside CLKI (5.0 fF). The charge balance's switch controls (runb, hold, aoff,
+  boff, czresetb, bleedb, notrip, aon, bon) and its nand are two to three times minimum, the output latch has a 2 um
+  pmos stack, and supply tracks separate q from outp and qb from outn (3.65 to 0.63 fF), which moved the extracted
+  flip points by about 0.75 mV to -1.5 to -0.5 mV. The strobe nand's RUN-gated pull-ups are 1 um and its RUN pmos
+  2 um, since with RUN low the clock and trackb edges lifted strobeb and the stack past VDD for 1 to 1.1 ns. The
+  stress run of the extracted core at ff_hot then gave 102.93 %, all of it in the first 1.3 ns, where the operating
+  point leaves the limit latches half set (q and qb at 0.91 V) and outp reaches 2.038 V against the reset buffer's
+  output as they resolve; from 2 ns on the worst is czreset at 101.77 % (30 mV below VSS for 1.2 to 1.9 ns) and
+  strobeb at 101.62 % (lifted by trackb's minimum inverter through 3.0 fF while RUN is low). tt stayed at 99.95 %.
+  The core is 15,629 um2 and corepull gives 0.536, 0.566 and 0.527 cycles.
 - In steady regulation the integral state (CIB - VCM) held +1.7 mV at ss_cold, -24.4 mV at tt and -46.2 mV at
   ff_hot, while the decision fell at VINT - VCM of about -8 mV at every corner (7 V, code 8, mismatch sample 1,
   extracted core, scratch runs of the trim deck at each corner's temperature). The sawtooth of the state reached
