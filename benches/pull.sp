@@ -19,10 +19,11 @@ let half = v(vdd)[0] / 2
 let was = 0
 let tries = 0
 
-* step from decision to decision, 8 ns after each rising clock edge, until PEN has just fallen
+* step from decision to decision, 13 ns after each rising clock edge, until PEN has just fallen. PEN falls up to
+* 6 ns after the edge at ss_cold, and a pull 8 ns after the edge came under 5 ns after the fall.
 while tries < 40
   let now = time[length(time) - 1]
-  let next = (floor((now - 25n) / 50n) + 1) * 50n + 33n
+  let next = (floor((now - 25n) / 50n) + 1) * 50n + 38n
   set next = "$&next"
   delete all
   stop when time > $next

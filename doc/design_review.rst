@@ -196,7 +196,8 @@ Review of the first cut
        trips were found: the 1 ns step cap, under which one 0.3 ns solver step took the samplers' opening, the strobe
        and P2E's fall together (the ripple and pull benches now run with 0.25 ns steps), and uneven wiring of the
        drawn comparators, up to +45 mV of offset at ff_hot (each comparator is now drawn as mirrored halves, within
-       1 mV).
+       1.5 mV). The Cz reset switch's charge then held the regulated integral state 46 mV below VCM at ff_hot, a few
+       mV inside the lower limit; a 1.5 um switch puts it 26 to 28 mV from the nearer limit at every corner.
      - ``trips_ripple``, ``trips_step``, ``trips_pull`` and ``trips_trim`` (limit trips held at zero, every corner,
        the trim rows on four samples); ``ripple`` row; block bench ``scint`` (``limit_mv``).
    * - C2
@@ -217,8 +218,10 @@ Review of the first cut
        overshoots found under it were fixed in the phase generator. Stage 10 of the pump is three units, which hold
        4.34 V at a 9.5 V output. The measurement allows a 1.8 V device up to 2.2 V for less than 1 ns and counts
        anything longer or higher against 1.98 V. The bias start-up's pull-up is no longer switched at its gate and
-       the clock gate's nor drives its stack node, so both blocks stay within rating. Still unmet: the comparators'
-       strobe nand stacks and the charge balance's logic stacks (``signoff/pending``).
+       the clock gate's nor drives its stack node, so both blocks stay within rating. The stack nodes of the
+       comparators' and the charge balance's gates are held by minimum devices, and their long logic nets have
+       stronger drivers and shields. Still unmet at ff_hot (``signoff/pending``): the limit latches that the operating
+       point leaves half set in the first 1.3 ns, and two logic nets kicked past a rail for just over 1 ns.
      - ``stress`` row; ``tests/test_stress.py``.
    * - C4
      - On two cores the signoff run of 16,500 to 25,600 CPU seconds takes 137 to 214 minutes.

@@ -422,6 +422,9 @@ term.
   go. An `.ic` on the latches' q nodes can't name them in both views (xhigh.q in the schematic, xhigh_q in the
   extracted core), and the warning for the missing name voids a signoff run, so the latches are left to the
   operating point.
+- With the repaired comparators PEN falls up to 5.5 ns after the rising clock edge at ss_cold, and the pull, started
+  10.5 ns after the edge, came 4.8 ns after the fall, short of the pull's 5 ns precondition. The pull deck now looks
+  for the fall 13.5 ns after each edge and pulls 2 ns later.
 - `save` in a control block is lost at `reset`, so the step bench's four runs wrote every node (320 MB each). Each run
   now saves its four vectors again.
 - Vectors made with `let` in an ngspice control block are lost at the next analysis, so values carried between the
