@@ -228,9 +228,10 @@ Review of the first cut
      - blocker
      - A 1 ns step cap in the long whole-circuit transients, one stress run, a step bench that finds the regulation
        period from its own first run, and each run's CPU time from the kernel's count, printed by ``.ci/run``.
-       ``.ci/run`` under ``taskset -c 0,1`` took 6,309 CPU seconds and 55 minutes, and the last ``.ci/run``, with
-       the ripple and pull benches at 0.25 ns and 10 and 6.5 us long, 9,486 CPU seconds and 26 minutes on eight
-       cores, over the 9,000 s budget (``ci-time`` in ``signoff/pending``).
+       The last ``.ci/run`` under ``taskset -c 0,1`` took 9,406 CPU seconds and 83 minutes, 406 s over
+       the 9,000 s budget (``ci-time`` in ``signoff/pending``), with the ripple and pull benches at 0.25 ns and 10 and
+       6.5 us long; the set-point and program-step runs that would
+       settle do not fit the budget, so their rows stay unmeasured (``signoff/pending``).
      - ``python3 -m sprig.cputime`` in ``.ci/run``; ``doc/design_notes.md`` (run time).
    * - C5
      - The set-point and re-enable rows ask for the extracted core, but nothing assigned the extracted netlist to

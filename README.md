@@ -23,41 +23,41 @@ pumps.
 
 ## Results
 
-The figures below come from one `.ci/run` of a clean clone of this design (`signoff run signoff/sprig.toml` and
-`signoff run signoff/core.toml`, 2026-12-21, 9,486 CPU seconds and 26 minutes on 8 cores), at the corners tt (27 C,
-1.8/3.3 V), ss_cold (-30 C, 1.62/3.0 V, res and cap low) and ff_hot (100 C, 1.98/3.6 V, res and cap high). Every
-whole-circuit bench simulates the extracted layout of `sprig_core` with the schematics of the other blocks; the block
-benches are schematic. A row whose runs failed the settled check is not measured, and the figures those runs printed
-are marked unsettled here and given in `signoff/pending`.
+The figures below come from one `.ci/run` of a clean clone of this design under `taskset -c 0,1` (two cores,
+`signoff run signoff/sprig.toml` and `signoff run signoff/core.toml`, 2026-12-21, 9,406 CPU seconds and 83
+minutes), at the corners tt (27 C, 1.8/3.3 V), ss_cold (-30 C, 1.62/3.0 V, res and cap low) and ff_hot (100 C,
+1.98/3.6 V, res and cap high). Every whole-circuit bench simulates the extracted layout of `sprig_core` with the
+schematics of the other blocks; the block benches are schematic. A row whose runs failed the settled check is not
+measured, and the figures those runs printed are marked unsettled here and given in `signoff/pending`.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| start-up error at VIN = 0.7 V (function_tt) | +/-150 mV | -49.7 mV | tt | met |
-| start-up settling from EN (function) | 20 us | 7.73, 11.23 and 6.58 us | tt, ss_cold, ff_hot | met |
-| pumping in every decision from RUN to 0.5 V below the set point (project row) | 100 % | 100 % | all | met |
-| quiescent current, VDD and VDDIO | 400 uA | 215.8 uA | tt | met |
-| ripple at 8 V | 300 mV | 133.2 mV (100.7 tt, 89.0 ss_cold); the 150 mV stretch row is met too | ff_hot | met |
-| program step 0.78 to 0.80 V | 3 us | first instant 0.73, 1.33 and 0.08 us, unsettled | tt, ss_cold, ff_hot | not measured |
-| re-enable after a 100 mV pull | 3 cycles | 1.34 cycles (1.32 tt, 1.30 ff_hot) | ss_cold | met |
-| set point after the 7 V trim, 5/7/9 V | +/-100 mV | untrimmed -129.5 to +50.1 mV, unsettled | 4 samples, all corners | not measured |
+| start-up error at VIN = 0.7 V (function_tt) | +/-150 mV | -52.1 mV | tt | met |
+| start-up settling from EN (function) | 20 us | 7.43 and 11.18 us; 6.08 us unsettled at ff_hot | tt, ss_cold, ff_hot | not measured at ff_hot |
+| pumping in every decision from RUN to 0.5 V below the set point (project row) | 100 % | 100 % (ff_hot unsettled) | all | not measured at ff_hot |
+| quiescent current, VDD and VDDIO | 400 uA | 213.7 uA | tt | met |
+| ripple at 8 V | 300 mV | 133.0 mV (73.9 tt, 80.9 ss_cold); the 150 mV stretch row is met too | ff_hot | met |
+| program step 0.78 to 0.80 V | 3 us | unsettled runs settled in 0.73, 1.33 and 0.48 us; 0.98, 1.78 and 0.43 us in `make step-long` | tt, ss_cold, ff_hot | not measured |
+| re-enable after a 100 mV pull | 3 cycles | 1.24 cycles (1.23 tt, 1.20 ff_hot) | ss_cold | met |
+| set point after the 7 V trim, 5/7/9 V | +/-100 mV | untrimmed -159.0 to +127.4 mV, unsettled; trimmed -61.7 to +63.6 mV in `make trim-long`, settled in two of twelve samples | 4 samples, all corners | not measured |
 | integral-limit trips in regulation (project rows) | 0 | 0 in every run, unsettled runs included | all | met in ripple and pull; not measured in step and trim |
-| device stress through the full-scale step and an EN restart | 100 % | 112.9 % (comparator strobe nand stack) | ff_hot (104.9 % tt, 101.3 % ss_cold) | missed |
-| buffer phase margin, vtap 0.5 and 0.9 V | 55 deg | 67.1 deg | tt, vtap 0.5 | met |
-| OTA phase margin, phase 1 | 60 deg | 65.3 deg | ss_cold | met |
+| device stress through the full-scale step and an EN restart | 100 % | 102.93 % (99.90 % tt, 97.78 % ss_cold) | ff_hot | missed |
+| buffer phase margin, vtap 0.5 and 0.9 V | 55 deg | 68.6 deg | tt, vtap 0.9 | met |
+| OTA phase margin, phase 1 | 60 deg | 64.4 deg | ss_cold | met |
 | OTA phase margin, phase 2 | 60 deg | 89.7 deg | ff_hot | met |
 | bias start-up | 5 us | 0.45 us | ss_cold | met |
-| re-enable of the extracted core alone (reenable_core) | 3 cycles | 0.53, 0.55 and 0.52 cycles | tt, ss_cold, ff_hot | met (extracted) |
+| re-enable of the extracted core alone (reenable_core) | 3 cycles | 0.54, 0.57 and 0.53 cycles | tt, ss_cold, ff_hot | met (extracted) |
 
-The drawn core passes DRC (KLayout and Magic, 0 errors) and LVS at 13,593 um2, LVS catches its planted layout fault,
+The drawn core passes DRC (KLayout and Magic, 0 errors) and LVS at 15,629 um2, LVS catches its planted layout fault,
 and `signoff/core.toml` signs off (SIGNOFF PASS). The model, READY and its flow are not built, so their rows are not
 measured. The verdict of `signoff/sprig.toml` in that run was SIGNOFF OPEN, with every unmet item listed in
 `signoff/pending`.
 
-The set-point and program-step rows are not measured because their runs fail the settled check: the pump's limit cycle does not repeat within 1.25 us, and the windows that hold its
-partial-period error under 2 mV are longer than the runs that the CPU budget allows (`doc/design_notes.md`, limit
-cycle and time step). The CPU total of that run is 486 s over the 9,000 s budget, and it follows the machine's load (the run before
-it printed 8,047 s). `.ci/run` of an earlier commit under `taskset -c 0,1` took 6,309 CPU seconds and 55 minutes; the
-ripple and pull benches have grown since.
+The set-point and program-step rows, and start-up at ff_hot, are not measured because their runs fail the settled
+check: the pump's limit cycle does not repeat within 1.25 us, and the windows that hold its partial-period error
+under 2 mV are longer than the runs that the CPU budget allows (`doc/design_notes.md`, limit cycle and time step).
+`make trim-long` and `make step-long` run the same benches with 5 us and 9.8 us runs at a 0.25 ns step cap outside
+CI, and their figures, settled or not, are recorded in `doc/design_notes.md` (long runs). The CPU total of that two-core run, 9,406 s, is over the 9,000 s budget.
 
 ## Setting up
 

@@ -359,6 +359,51 @@ windows in the ripple run, 5.4 mV between the pull's two windows). The ripple ru
 budget has no room for the finer step there, so their gap patterns and trip counts carry this numerical error, and
 their means about 13 mV against the 0.1 ns runs.
 
+### Set point and program step in long runs
+
+The trim and step benches in the signoff run keep 2.4 us and 7.8 us runs at a 1 ns step cap, and stop at their
+first unsettled run, so that the whole run fits the CPU budget. `make trim-long` and `make step-long` run the same
+benches on the extracted core with 5 us trim runs, the steps 4 us after the start and a 0.25 ns step cap, and
+simulate every run even after an unsettled one (2026-12-21, six cores beside a CI run, started from the working
+tree of commit b4aeec0 before it was committed with only the pull deck's change and documents). Their
+figures follow, settled or not. A run is unsettled where its windows failed the settled check of the signoff run.
+
+The program step's settling time, from each of the four step instants:
+
+| corner | settle0 to settle3 | worst | unsettled runs and the least bound |
+|---|---|---|---|
+| tt | 0.98, 0.64, 0.60, 0.56 us | 0.98 us | all four before the step (5.2 mV between two 0.6 us windows; the four runs are alike up to their steps) |
+| ss_cold | 1.78, 1.45, 1.26, 1.58 us | 1.78 us | step0 (bound 3.04 mV with 1.2 us windows) |
+| ff_hot | 0.43, 0.07, 0.36, 0.31 us | 0.43 us | all four (bound 4.55 to 4.58 mV before the step; step0's final window opens 2.68 us after it) |
+
+Every step settles within 1.8 us against the 3 us row and no run tripped a limit, but no corner has all four runs
+settled, so the row stays unmeasured. The set point after the 7 V, 27 C trim (mV at VOUT, limit trips of the four
+runs, and the runs that failed the settled check):
+
+| corner, sample | untrimmed | code | 5 V | 7 V | 9 V | trips | unsettled runs |
+|---|---|---|---|---|---|---|---|
+| tt, 1 | -47.7 | 10 | -13.2 | +5.0 | +22.7 | 0 | check7, check9 |
+| tt, 2 | +70.5 | 5 | +13.6 | -13.7 | -41.0 | 0 | check5 |
+| tt, 3 | -120.1 | 12 | -41.4 | -10.5 | +23.8 | 0 | check9, trim7 |
+| tt, 4 | +98.3 | 4 | +17.8 | -20.1 | -55.0 | 0 | check9, trim7 |
+| ss_cold, 1 | -75.4 | 11 | +9.5 | +36.9 | +63.6 | 0 | trim7 |
+| ss_cold, 2 | +40.2 | 7 | +63.6 | +53.2 | +47.2 | 0 | check5, check7 |
+| ss_cold, 3 | -144.1 | 13 | -26.2 | +14.7 | +63.3 | 1 | check7, trim7 |
+| ss_cold, 4 | +72.5 | 5 | +45.1 | +15.3 | -7.8 | 0 | none |
+| ff_hot, 1 | -36.9 | 9 | -37.7 | -28.1 | -20.9 | 0 | check5 |
+| ff_hot, 2 | +82.7 | 5 | +8.9 | -17.5 | -43.3 | 0 | check7, check9 |
+| ff_hot, 3 | -115.3 | 12 | -50.5 | -17.9 | +18.6 | 0 | check9, trim7 |
+| ff_hot, 4 | +105.8 | 4 | +9.7 | -28.0 | -61.7 | 0 | none |
+
+Every trimmed error lies within the +/-100 mV rows, from -61.7 to +63.6 mV, and the +/-50 mV stretch rows are missed
+at 9 V in four samples, at 5 V in one sample each at ss_cold and ff_hot, and at 7 V in one at ss_cold, where the
+drift from 27 C adds to the offset left after a ratio trim.
+Only two samples (ss_cold 4 and ff_hot 4) had all four runs settled, so the rows stay unmeasured. The one limit trip
+(ss_cold sample 3) came in an unsettled run; the state sits 26 mV from the upper limit at ss_cold without mismatch
+(Integrator, OTA and comparator), and this sample's offsets take more of that. The long runs cost about 55 CPU
+seconds a simulated microsecond on the shared cores, about 13,000 CPU seconds for the trim bench and 6,500 for the
+step bench.
+
 ### Start-up over the VIN range
 
 `make startup-range` (the start-up bench at VIN = 0.5 and 0.9 V, extracted core, run on the commit before the bias
@@ -496,6 +541,10 @@ and trim were the same benches as in the run before and cost 18 to 35 % more, so
 machine as much as the benches. Neither run was repeated on two cores; adding the ripple and pull benches' growth at
 the eight-core rates (about 1,800 CPU seconds) to the two-core run gives about 8,100 CPU seconds and 70 minutes
 there, an estimate. The budget stands in `signoff/pending` with these figures.
+
+A `.ci/run` on a clean clone of commit 67103de (2026-12-21, eight cores shared with two scratch runs) printed 11,594
+CPU seconds for the whole circuit's benches, 41 to 55 CPU s a simulated microsecond. Its deck benches were voided by an
+`.ic` warning (Benches and simulation) but simulated in full. The last `.ci/run` under `taskset -c 0,1` on a clean clone of commit b4aeec0 (2026-12-21, two cores, the other six running `make trim-long` and `make step-long`) took 9,406 CPU seconds and 83 minutes of wall time: startup 1,767, stress 2,284, ripple 1,574, pull 1,064, step 1,425, trim 1,143, the block benches 43 and the core's configuration 107. That is over the 9,000 s budget.
 
 ## Crossings
 
