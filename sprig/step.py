@@ -34,7 +34,8 @@ def regulation_period(w, stop):
 def main():
     folder, header, netlist = trim.environment("step")
     run = post.Run()
-    first = LONG_FIRST if trim.long_runs() else FIRST
+    long = trim.long_runs()
+    first = LONG_FIRST if long else FIRST
     results, at = [], first
     try:
         for quarter in range(4):
@@ -44,7 +45,7 @@ def main():
             if quarter == 0:
                 period = regulation_period(w, at)
             results.append(post.step_run(folder, f"step{quarter}.raw", run))
-            if run.doubts and not trim.long_runs():
+            if run.doubts and not long:
                 break
             at = first + (quarter + 1) * period / 4
         post.step_figures(run, results)

@@ -127,15 +127,16 @@ def main():
     folder, header, netlist = environment("trim")
     doubts = []
     try:
-        stop = LONG_RUN_TIME if long_runs() else RUN_TIME
+        long = long_runs()
+        stop = LONG_RUN_TIME if long else RUN_TIME
         trimming = header_at(header, temperature=27, supplies=NOMINAL)
         mean, trips = simulate(folder, "trim7", deck(trimming, netlist, 0.7, 8, stop=stop), doubts)
         untrimmed = 1e3 * (mean - 7.0)
         code = code_for(untrimmed)
         figures = {"untrimmed_mv": untrimmed, "code": code}
-        # an unsettled run already fails the sample, so the checks after it are not simulated
+        # an unsettled run already fails the sample, so the checks after it are not simulated, except in long runs
         for volts in (5, 7, 9):
-            if doubts and not long_runs():
+            if doubts and not long:
                 break
             mean, count = simulate(folder, f"check{volts}", deck(header, netlist, volts / 10, code, stop=stop), doubts)
             figures[f"err{volts}_mv"] = 1e3 * (mean - volts)
