@@ -8,7 +8,7 @@ CONFIG := signoff/sprig.toml
 PACKAGES := numpy scipy pytest matplotlib
 GDS := build/layout/sprig_core.gds
 
-.PHONY: sim test signoff cpu trim error-budget stress-092 startup-range trim-long step-long
+.PHONY: sim test signoff cpu trim error-budget stress-092 startup-range trim-long step-long model-check ready flow datasheet
 
 sim: $(GDS)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at vin=$(VIN)
@@ -23,6 +23,25 @@ trim: $(GDS)
 
 error-budget: $(GDS)
 	python3 -m sprig.budget
+
+# the loop model beside the transistors at one corner: block runs, the model and the four program steps
+model-check: $(GDS)
+	signoff sim $(CONFIG) step --corner $(CORNER) --out build/model-check
+	python3 -m sprig.step --table build/model-check/spec/step/$(CORNER)
+
+# READY's testbench and reset test, and its OpenROAD flow
+ready:
+	SIGNOFF_DIR=$(CURDIR)/build/ready python3 -m sprig.ready
+
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow bash flow/run.sh
+
+# the datasheet from the last signoff run, with the output noise estimate from a .noise run at tt
+datasheet:
+	python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	signoff sim benches/noise.toml noise --corner tt --out build/noise
+	python3 -m sprig.datasheet build/signoff/sprig build/noise doc
 
 # the absolute maximum VIN at every corner, outside CI
 stress-092: $(GDS)

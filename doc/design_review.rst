@@ -30,8 +30,9 @@ First review of the plan
      - Two clocked comparators in ``sprig_core`` compare the Ci/Cz node (VCM + u_i) with VCM +/- 50 mV on every
        decision, and ``sprig_scint`` shorts Ci in the phase 1 that follows, so the integral state is reset as soon
        as it leaves +/-50 mV.
-     - ``stress`` row (0.5 to 0.9 V step from a settled 5 V); the block bench ``scint`` shows the reset. The model's
-       peak VOUT comes with the model (``model`` in ``signoff/pending``).
+     - ``stress`` row (0.5 to 0.9 V step from a settled 5 V); the block bench ``scint`` shows the reset. The step
+       bench prints the model's peak VOUT through the full-scale step (``step.model_fullscale_peak_v``), with the
+       model's limit acting as the circuit's.
    * - R3
      - EN rising (or a supply ramp) lets the comparator and clock gate run while the bias starts, so the pump climbs
        on an invalid VFB.
@@ -74,15 +75,16 @@ First review of the plan
      - After a downward step READY stays high while VOUT is up to 4 V above its target.
      - major
      - READY falls as soon as a frame's count exceeds DMAX or EN falls, and rises after two frames with 1 to DMAX
-       enabled cycles.
-     - Not built: ``ready`` in ``signoff/pending``.
+       enabled cycles (``rtl/sprig_ready.sv``).
+     - ``ready_bench``: the downward step, EN low for three frames, 32 of 32 enabled cycles and DMAX changed at a
+       frame boundary (``tb/sprig_ready_tb.sv``); the planted fault ``tests/faults/late_idle_stop.patch``.
    * - R10
      - VIN above about 0.92 V, or an open divider, drives the top node past 10.5 V, and nothing on the die can
        stop it without a voltage reference.
      - major
      - None in the circuit. The datasheet states an absolute maximum VIN of 0.92 V and an open divider as
        unprotected.
-     - Not built: ``datasheet`` and the recorded 0.92 V stress run in ``signoff/pending``.
+     - ``doc/datasheet.md`` (absolute maximum ratings); the 0.92 V stress run recorded in ``doc/design_notes.md``.
    * - R11
      - The stretch rows (+/-50 mV set point, 150 mV ripple) are not closed by the budgets.
      - minor
@@ -115,9 +117,9 @@ Second review of the plan
      - After VIN steps from 0.9 to 0.5 V READY stays high for four empty frames while VOUT is up to 4 V above the
        new set point.
      - major
-     - READY is not built. Its rule is written into the pending entry that stands for it: READY and its frame
-       history also clear after 16 consecutive cycles with PEN low.
-     - Not built: ``ready`` in ``signoff/pending``.
+     - READY and its frame history also clear after 16 consecutive cycles with PEN low.
+     - ``ready_bench`` (the downward step from 9 to 5 V checks the fall at the 16th idle cycle and the rise only
+       after two good frames at 5 V); ``tests/faults/late_idle_stop.patch`` must fail it.
    * - S3
      - The +/-50 mV integral limit had no circuit.
      - blocker
@@ -199,7 +201,9 @@ Review of the first cut
        1.5 mV). The Cz reset switch's charge then held the regulated integral state 46 mV below VCM at ff_hot, a few
        mV inside the lower limit; a 1.5 um switch puts it 26 to 28 mV from the nearer limit at every corner.
      - ``trips_ripple``, ``trips_step``, ``trips_pull`` and ``trips_trim`` (limit trips held at zero, every corner,
-       the trim rows on four samples); ``ripple`` row; block bench ``scint`` (``limit_mv``).
+       the trim rows on four samples); ``ripple`` row; block bench ``scint`` (``limit_mv``). The model holds and
+       bleeds its state as the circuit does, with the limits and the bleed measured in the step bench's core run
+       (``tests/test_model.py``).
    * - C2
      - Fixed 0.5 us windows follow the limit cycle's pattern of cycle means, so steady runs failed the 5 mV settled
        check, and at ss_cold PEN is rarely low for two cycles before a pull.
@@ -244,8 +248,9 @@ Review of the first cut
    * - C6
      - The model's agreement must be measured on the same four step instants as the transistors.
      - major
-     - Comes with the model.
-     - Not built: ``model`` in ``signoff/pending``.
+     - The step bench steps the model at the four instants of its transistor runs, at the same clock phase, and
+       compares the means of the four (``step.model_error_pct``).
+     - ``model_agreement``, ``fullscale_model``; ``tests/test_step.py``.
    * - C7
      - At tt and VIN = 0.8 V the output stalled below 0.6 V for 6 us after RUN while VCM had moved from 0.90 to
        1.09 V and the lower limit tripped in every cycle.

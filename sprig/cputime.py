@@ -80,13 +80,16 @@ def report(rows):
         rate = f"{seconds / (simulated * 1e6):7.1f}" if simulated else "      -"
         lines.append(f"{bench:<10} {point:<28} {seconds:9.1f} {how:>5} {simulated * 1e6:8.2f} {rate}")
     lines.append("")
-    benches = {}
-    for bench, _, seconds, _, _ in rows:
+    benches, simulated = {}, {}
+    for bench, _, seconds, _, span in rows:
         benches[bench] = benches.get(bench, 0.0) + seconds
-    lines += [f"{bench:<10} total {seconds:9.1f} s" for bench, seconds in benches.items()]
+        simulated[bench] = simulated.get(bench, 0.0) + span
+    lines += [f"{bench:<10} total {seconds:9.1f} s {simulated[bench] * 1e6:8.2f} sim us" for bench, seconds in benches.items()]
     total = sum(benches.values())
     verdict = "within" if total <= BUDGET else f"{total - BUDGET:.0f} s over"
     lines.append(f"total {total:.0f} CPU s, {verdict} the budget of {BUDGET} CPU s")
+    lines.append(f"total {sum(simulated.values()) * 1e6:.1f} simulated us, every transient run with its block runs, "
+                 "at its own step cap")
     if walled := sum(row[3] == "wall" for row in rows):
         lines.append(f"{walled} of {len(rows)} runs are timed by the wall clock, as their logs hold no ngspice CPU line")
     return "\n".join(lines)

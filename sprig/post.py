@@ -90,6 +90,11 @@ def ripple(folder, run):
 def step_run(folder, name, run):
     """(settle time or None, limit trips) of one step run."""
     w = load(folder, name)
+    return step_wave(w, name, run), trips(w)
+
+
+def step_wave(w, name, run):
+    """Settle time of one step run's waveform, or None where a check of its settling failed."""
     t, vout = w["time"], w["v(vout)"]
     vin = w["v(vinsrc)"]
     steps = measure.crossings(t, vin, (vin.min() + vin.max()) / 2)
@@ -108,7 +113,7 @@ def step_run(folder, name, run):
     run.check(measure.check_settled, t, vout, rises, steps[0], where=f"{name}: ")
     run.check(measure.check_final, t, vout, rises, where=f"{name}: ")
     final = measure.final_mean(t, vout, rises)
-    return run.check(measure.settle_time, t, vout, rises, steps[0], final, STEP_BAND, where=f"{name}: "), trips(w)
+    return run.check(measure.settle_time, t, vout, rises, steps[0], final, STEP_BAND, where=f"{name}: ")
 
 
 def step(folder, run):
@@ -141,13 +146,16 @@ def stress_figures(folder, run):
     run.figures |= stress.post(folder)
 
 
-def report(bench, figures, doubts):
-    """Print the figures, as comments if the run was not settled, and exit non-zero with the doubts."""
+def report(bench, figures, doubts, fail=True):
+    """Print the figures, as comments if the run was not settled, and exit non-zero with the doubts (or, where fail
+    is false, print them as comments too)."""
     mark = "* unsettled run: " if doubts else ""
     for name, value in figures.items():
         print(f"{mark}{name} = {value:.6g}")
-    if doubts:
+    if doubts and fail:
         sys.exit(f"{bench}: " + "; ".join(doubts))
+    for doubt in doubts:
+        print(f"* unsettled: {doubt}")
 
 
 BENCHES = {"startup": startup, "ripple": ripple, "step": step, "pull": pull, "stress": stress_figures}

@@ -73,6 +73,7 @@ def deck(header, netlist, vin, code, source=None, stop=RUN_TIME, title="trim run
         "ren ensrc en 1k",
         f'.include "{ROOT}/benches/regulated.inc"',
         ".control",
+        "set num_threads=1",
         f"save {SAVED}",
         f"tran 0.5n {stop:.4g} 0 {step_cap():.4g}",
         f"write {wave} {SAVED}",
@@ -83,8 +84,9 @@ def deck(header, netlist, vin, code, source=None, stop=RUN_TIME, title="trim run
     ])
 
 
-def run(folder, name, text, wave="run.raw"):
-    """Simulate one deck in its own folder and return its waveform, which the deck writes to wave."""
+def run(folder, name, text, wave="run.raw", wanted=None):
+    """Simulate one deck in its own folder and return its waveform, which the deck writes to wave and which must
+    hold the wanted vectors (by default those of a regulated run)."""
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     (place / "run.sp").write_text(text)
@@ -95,7 +97,7 @@ def run(folder, name, text, wave="run.raw"):
         problem = FAILURES.search(log)
         raise TrimError(f"{name}: ngspice failed ({problem[0] if problem else f'exit {done.returncode}'}); see {place}/run.log")
     w = raw.read(place / wave)
-    if missing := [key for key in SAVED.split() if key not in w]:
+    if missing := [key for key in (wanted or SAVED.split()) if key not in w]:
         raise TrimError(f"{name}: {wave} lacks {', '.join(missing)}")
     return w
 

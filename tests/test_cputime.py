@@ -50,7 +50,8 @@ def test_report_prints_runs_bench_totals_and_the_budget(case, capsys):
     cputime.main([str(project(case))])
     out = capsys.readouterr().out
     assert "ripple     tt" in out and "40.1" in out
-    assert "trim       total     195.5 s" in out
+    assert "trim       total     195.5 s     5.00 sim us" in out
+    assert "total 9.5 simulated us" in out
     assert "total 388 CPU s, within the budget of 9000 CPU s" in out
     assert "1 of 3 runs are timed by the wall clock" in out
 

@@ -1,0 +1,312 @@
+"""Writes doc/datasheet.md and its plots from one signoff run, a .noise run and the drawn core's picture.
+
+Run as `python3 -m sprig.datasheet SIGNOFF_FOLDER NOISE_FOLDER DOC_FOLDER`, where SIGNOFF_FOLDER is the out folder of
+`signoff run signoff/sprig.toml` (holding spec/table.md, spec/values.csv and the run folders) and run.txt, the line
+that names that run, which .ci/run writes beside it. The open items come from signoff/pending as it stands.
+"""
+
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import measure, model, raw  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+PENDING = Path("signoff/pending")
+EXTRACTED = "transistors, extracted core"
+SOURCES = {"fullscale_model": "model", "model_agreement": "model against transistors, extracted core",
+           "buffer_pm": "schematic", "ota_pm_phase1": "schematic", "ota_pm_phase2": "schematic",
+           "bias_startup": "schematic", "ready_bench": "RTL and model", "ready_reset": "RTL",
+           "ready_setup_slow": "routed layout", "ready_setup_fast": "routed layout", "ready_hold_slow": "routed layout",
+           "ready_hold_fast": "routed layout", "ready_route": "routed layout"}
+NOISE = ("vfb_noise_uv", "vout_noise_mv", "vfb_density_100k_nv", "vfb_density_10meg_nv")
+
+
+class DatasheetError(Exception):
+    """An input of the datasheet is missing or can't be read."""
+
+
+def read_table(path):
+    """[{column: text}] of the rows of signoff's spec/table.md."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.startswith("|")]
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    if len(lines) < 3 or not re.match(r"^\|[-| ]+\|$", lines[1]):
+        raise DatasheetError(f"{path}: no table")
+    names = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if names[:2] != ["Row", "Limit"] or "Status" not in names:
+        raise DatasheetError(f"{path}: columns {names}")
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
+    if any(len(row) != len(names) for row in rows):
+        raise DatasheetError(f"{path}: a row does not have {len(names)} columns")
+    return [dict(zip(names, row)) for row in rows]
+
+
+def read_values(path):
+    """[(row, where, value)] of signoff's spec/values.csv."""
+    try:
+        with open(path, newline="") as handle:
+            found = list(csv.DictReader(handle))
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    if found and not {"row", "where", "value"} <= set(found[0]):
+        raise DatasheetError(f"{path}: columns {list(found[0])}")
+    try:
+        return [(entry["row"], entry["where"], float(entry["value"])) for entry in found]
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{path}: a value is not a number") from None
+
+
+def read_noise(folder):
+    """{figure: value} printed by the noise bench's tt run."""
+    logs = sorted(Path(folder).glob("spec/noise/tt/*.log"))
+    text = "".join(log.read_text(errors="replace") for log in logs)
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", text)}
+    if missing := [name for name in NOISE if name not in found]:
+        raise DatasheetError(f"the noise run in {folder} printed no {', '.join(missing)}")
+    return found
+
+
+def wave(path, *names):
+    w = raw.read(path)
+    if missing := [name for name in names if name not in w]:
+        raise DatasheetError(f"{path} lacks {', '.join(missing)}")
+    return w
+
+
+def source_of(row):
+    return SOURCES.get(row, EXTRACTED)
+
+
+def plot_startup(spec, target, run):
+    w = wave(spec / "startup" / "tt" / "startup.raw", "v(vout)")
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(1e6 * w["time"], w["v(vout)"], linewidth=0.8)
+    axis.set(xlabel="time (us)", ylabel="VOUT (V)", title="Start-up from EN at VIN = 0.7 V, tt")
+    finish(figure, axis, target, f"{run}, startup bench, {EXTRACTED}")
+
+
+def plot_ripple(spec, target, run):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        w = wave(spec / "ripple" / corner / "ripple.raw", "v(vout)")
+        t, vout = w["time"], w["v(vout)"]
+        keep = t >= t[-1] - 1e-6
+        axis.plot(1e9 * (t[keep] - t[keep][0]), 1e3 * (vout[keep] - vout[keep].mean()), linewidth=0.8, label=corner)
+    axis.set(xlabel="time (ns)", ylabel="VOUT - mean (mV)", title="Output ripple at 8 V, last 1 us of the run")
+    axis.legend(fontsize=8)
+    finish(figure, axis, target, f"{run}, ripple bench, {EXTRACTED}")
+
+
+def cycle_trace(t, vout, pen, event):
+    rises = measure.edges(t, pen)
+    starts, ends, means = measure.cycle_means(t, vout, rises)
+    return 1e6 * (starts - event), means
+
+
+def plot_step(spec, target, run):
+    folder = spec / "step" / "tt"
+    w = wave(folder / "step0.raw", "v(vout)", "v(pen)", "v(vinsrc)")
+    m = model.read_trace(folder / "model_step0" / "model.trace")
+    event = measure.crossings(w["time"], w["v(vinsrc)"], 0.79)[0]
+    # the model's run starts earlier than the transistors', at the same clock phase
+    later = measure.crossings(m["time"], m["v(vinsrc)"], 0.79)[0]
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(1e6 * (w["time"] - event), w["v(vout)"], linewidth=0.4, color="0.75", label="transistors, VOUT")
+    axis.step(*cycle_trace(w["time"], w["v(vout)"], w["v(pen)"], event), where="post", label="transistors, cycle means")
+    axis.step(*cycle_trace(m["time"], m["v(vout)"], m["v(pen)"], later), where="post", label="model, cycle means")
+    axis.set(xlabel="time from the step (us)", ylabel="VOUT (V)", xlim=(-1, 4), ylim=(7.6, 8.2),
+             title="Program step of VIN from 0.78 to 0.80 V, tt, first instant")
+    axis.legend(fontsize=8)
+    finish(figure, axis, target, f"{run}, step bench, {EXTRACTED} and model")
+
+
+def plot_setpoint(values, target, run):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    drawn = 0
+    for volts, marker in ((5, "o"), (7, "s"), (9, "^")):
+        chosen = [(where, value) for row, where, value in values if row == f"setpoint_{volts}v"]
+        for index, corner in enumerate(CORNERS):
+            points = [value for where, value in chosen if where.startswith(corner)]
+            axis.plot(np.full(len(points), 3 * index + (volts - 7) / 4), points, marker, color=f"C{volts // 3}",
+                      label=f"{volts} V" if index == 0 else None)
+            drawn += len(points)
+    if not drawn:
+        plt.close(figure)
+        return False
+    axis.axhline(100, color="0.5", linewidth=0.8)
+    axis.axhline(-100, color="0.5", linewidth=0.8)
+    axis.set_xticks([0, 3, 6], CORNERS)
+    axis.set(ylabel="error after trim (mV)", title="Set point after the 7 V, 27 C trim, four samples a corner")
+    axis.legend(fontsize=8)
+    finish(figure, axis, target, f"{run}, trim bench, {EXTRACTED}")
+    return True
+
+
+def finish(figure, axis, target, caption):
+    axis.grid(alpha=0.3)
+    figure.text(0.01, 0.01, caption, fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(target, dpi=110)
+    plt.close(figure)
+
+
+def results_table(table):
+    lines = ["| row | limit | figure | unit | where | from | status |", "|---|---|---|---|---|---|---|"]
+    for row in table:
+        lines.append(f"| {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | {row['Where']} | "
+                     f"{source_of(row['Row'])} | {row['Status']} |")
+    return "\n".join(lines)
+
+
+def text(run, table, values, noise, plots, pending):
+    open_rows = [row["Row"] for row in table if row["Status"].lower() not in ("met", "pass", "passed")]
+    stretch = [row for row in table if "stretch" in row["Row"]]
+    lines = [
+        "# SPRIG datasheet",
+        "",
+        "SPRIG is a programmable high-voltage generator for SKY130. It regulates VOUT to ten times VIN, 5 to 9 V from",
+        "VIN of 0.5 to 0.9 V, from a 1.8 V core supply and a 3.3 V I/O supply, for the program pulses of an on-die",
+        "floating-gate weight store. A ten-stage Dickson pump is gated once a 50 ns clock cycle by a delta-sigma loop:",
+        "a switched-capacitor stage takes the charge Cs (VIN - VFB), a PI integrator sums it, and a StrongARM",
+        "comparator decides whether the next cycle pumps. READY reports a regulated output from the duty of the pump.",
+        "",
+        f"Every figure below comes from {run}, unless its caption names another run. Its rows were judged by",
+        "`signoff run signoff/sprig.toml`, whose whole-circuit benches simulate the extracted layout of the core",
+        "(charge balance, OTA and comparators) with the schematics of the other blocks.",
+        "",
+        "## Ports",
+        "",
+        "| port | direction | level | function |",
+        "|---|---|---|---|",
+        "| VDD | supply | 1.8 V | core control blocks |",
+        "| VDDIO | supply | 3.3 V | buffer, level shifter, bias mirror |",
+        "| VDDP | supply | 3.3 V | pump and its clock drivers |",
+        "| VSS | ground | 0 V | the one ground and substrate |",
+        "| VIN | input | 0.5 to 0.9 V | set point, VOUT = 10 VIN |",
+        "| VOUT | output | 5 to 9 V | regulated output for a 20 pF wordline and 10 uA |",
+        "| CLK | input | 1.8 V, 20 MHz | clock |",
+        "| EN | input | 1.8 V | low holds the pump off, resets the integrator and READY, and turns the bias off |",
+        "| TRIM[3:0] | input | 1.8 V | divider tap, code 8 nominal, 0.4 % of output a code (-3.2 % to +2.8 %) |",
+        "| PEN | output | 1.8 V | the pump enable of each cycle |",
+        "| DMAX[4:0] | input | 1.8 V | READY's duty bound, in enabled cycles out of 32 |",
+        "| READY | output | 1.8 V | regulated output, from the duty of PEN (see READY) |",
+        "",
+        "## Absolute maximum ratings",
+        "",
+        "| quantity | rating |",
+        "|---|---|",
+        "| VIN | 0.92 V |",
+        "| VDD | 1.98 V |",
+        "| VDDIO, VDDP | 3.6 V |",
+        "",
+        "Nothing on the die stops the pump at a fixed voltage, because the design holds no voltage reference. At VIN =",
+        "0.92 V the junctions of the pump reach their 10.5 V rating (the stress bench at VIN = 0.92 V, recorded in the",
+        "design notes), so 0.92 V is the absolute maximum. An open divider is an unprotected failure: the loop then sees",
+        "no feedback and the pump runs to its open-circuit voltage, which exceeds every device rating.",
+        "",
+        "## Operating conditions",
+        "",
+        "| quantity | range |",
+        "|---|---|",
+        "| VDD | 1.62 to 1.98 V |",
+        "| VDDIO, VDDP | 3.0 to 3.6 V |",
+        "| temperature | -30 to 100 C |",
+        "| CLK | 20 MHz |",
+        "| load | 20 pF and 10 uA |",
+        "",
+        "The sign-off corners are tt (27 C, 1.8 and 3.3 V), ss_cold (-30 C, 1.62 and 3.0 V, resistors and capacitors",
+        "low) and ff_hot (100 C, 1.98 and 3.6 V, resistors and capacitors high). The set point is trimmed once, at",
+        "7 V and 27 C, with TRIM[3:0].",
+        "",
+        "## Electrical characteristics",
+        "",
+        "Each row is the specification's, with the worst figure over the corners and mismatch samples that it holds",
+        "(signoff's table of the run). A row whose figure is missing was not measured in that run.",
+        "",
+        results_table(table),
+        "",
+        "Stretch rows gate nothing and are printed as they stand: " + ", ".join(
+            f"{row['Row']} {row['Worst']} {row['Unit']} ({row['Status']})" for row in stretch) + ".",
+        "",
+        "Rows not met or not measured in the run: " + (", ".join(open_rows) if open_rows else "none") + ". Their figures",
+        "and reasons are in the pending list of the design (`signoff/pending`), summarised at the end.",
+        "",
+        "## Output noise",
+        "",
+        "ngspice has no periodic noise analysis and its devices are silent in a transient, so the output noise is an",
+        "estimate from a `.noise` run of the feedback path alone (divider at code 8 and buffer, VOUT held at 8 V, tt,",
+        "schematic, `make datasheet`). The buffer's output carries "
+        f"{noise['vfb_noise_uv']:.0f} uV rms from 1 kHz to 100 MHz ({noise['vfb_density_100k_nv']:.0f} nV/rtHz at",
+        f"100 kHz, {noise['vfb_density_10meg_nv']:.0f} nV/rtHz at 10 MHz). The charge balance samples it every cycle,",
+        "so all of it folds into the loop's band, and ten times it is an upper estimate of the output's random noise:",
+        f"{noise['vout_noise_mv']:.1f} mV rms, small against the ripple. The sampling noise of Cs and the OTA's",
+        "noise are not in this estimate.",
+        "",
+        "## READY",
+        "",
+        "READY is synthesised logic (`rtl/sprig_ready.sv`) on CLK's falling edge. It counts enabled cycles of PEN in",
+        "frames of 32 cycles. It is asserted after two frames in a row that each hold 1 to DMAX enabled cycles, and it",
+        "is deasserted as soon as a frame's running count exceeds DMAX, at once when EN falls, and after 16 cycles in a",
+        "row with PEN low, which also clears its frame history. DMAX is taken at each frame's start. After a program",
+        "step of 0.2 V the pump's duty can stay under DMAX at corners where the pump is strong, so READY can stay",
+        "asserted while the output moves to its new set point. A downward step leaves the pump idle, and READY falls",
+        "16 cycles later. READY's testbench (model and RTL), reset test and slow and fast timing after routing with",
+        "the kit's stock OpenROAD flow are the ready_* rows above. LVS of READY is not run, because the stock flow's",
+        "LVS target fails as installed.",
+        "",
+        "## Curves",
+        "",
+    ]
+    for name, caption in plots:
+        lines += [f"![{caption}]({name})", ""] if name else []
+        lines += [caption, ""]
+    lines += ["## Open items", "", "The design's pending list at the time of the run:", "", "```", pending.strip(),
+              "```", ""]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: python3 -m sprig.datasheet SIGNOFF_FOLDER NOISE_FOLDER DOC_FOLDER")
+    signoff, noise_folder, doc = map(Path, argv)
+    spec = signoff / "spec"
+    try:
+        try:
+            run = (signoff / "run.txt").read_text().strip()
+            pending = PENDING.read_text()
+        except OSError as error:
+            raise DatasheetError(f"{error.filename}: {error.strerror}") from None
+        table = read_table(spec / "table.md")
+        values = read_values(spec / "values.csv")
+        noise = read_noise(noise_folder)
+        plots = []
+        plot_startup(spec, doc / "datasheet_startup.png", run)
+        plots.append(("datasheet_startup.png", f"Start-up at VIN = 0.7 V, tt ({run}, {EXTRACTED})."))
+        plot_ripple(spec, doc / "datasheet_ripple.png", run)
+        plots.append(("datasheet_ripple.png", f"Ripple at 8 V at the three corners ({run}, {EXTRACTED})."))
+        plot_step(spec, doc / "datasheet_step.png", run)
+        plots.append(("datasheet_step.png", f"Program step at tt, transistors and model ({run}, {EXTRACTED}; model "
+                                             "with its parameters from the same run's block runs)."))
+        if plot_setpoint(values, doc / "datasheet_setpoint.png", run):
+            plots.append(("datasheet_setpoint.png", f"Set point after trim ({run}, {EXTRACTED})."))
+        else:
+            plots.append(("", f"The set point after trim is not drawn, because {run} measured no trimmed set point."))
+        plots.append(("sprig_core_layout.png", "The drawn core, sprig_core (make layout)."))
+    except (DatasheetError, raw.RawError, measure.MeasureError, model.ModelError) as error:
+        sys.exit(f"datasheet: {error}")
+    (doc / "datasheet.md").write_text(text(run, table, values, noise, plots, pending))
+    print(f"wrote {doc / 'datasheet.md'}")
+
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

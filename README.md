@@ -21,6 +21,43 @@ pumps.
    serve the loop; sprig_core holds the charge balance, the OTA and the three comparators, sprig_top holds all.
 ```
 
+## Ports
+
+`sprig_top` (cells/sprig_top.spice) holds the analog blocks. READY is synthesised logic (rtl/sprig_ready.sv) placed
+beside it, which reads PEN, EN and CLK.
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.8 V | core control blocks |
+| VDDIO | supply | 3.3 V | buffer, level shifter, bias mirror |
+| VDDP | supply | 3.3 V | pump and its clock drivers, on its own pin so that quiescent current excludes them |
+| VSS | ground | 0 V | the one ground and substrate |
+| VIN | input | 0.5 to 0.9 V | set point, VOUT = 10 VIN |
+| VOUT | output | 5 to 9 V | regulated output, 20 pF and 10 uA of load |
+| CLK | input | 1.8 V, 20 MHz | clock |
+| EN | input | 1.8 V | low holds PEN low, resets the integrator and READY, and turns the bias off |
+| TRIM[3:0] | input | 1.8 V | divider tap, code 8 is the nominal 10:1 ratio and each step adds 0.4 % (-3.2 % to +2.8 %) |
+| PEN | output | 1.8 V | the pump enable of each cycle |
+| DMAX[4:0] | input | 1.8 V | READY's duty bound, in enabled cycles out of 32 |
+| READY | output | 1.8 V | rises after two frames of 32 cycles in a row with 1 to DMAX enabled cycles each; falls as soon as a frame's running count exceeds DMAX, at once when EN falls, and after 16 cycles in a row with PEN low, which also clears its frame history |
+
+## Model, READY and its flow
+
+The loop model (model/sprig_model.sv) is real-number SystemVerilog that steps once a clock period through the loop
+of the architecture: the charge balance with k_i and k_p and its offset at VFB, the integral limit that holds and
+bleeds a sixth of the state as the circuit's does, the comparator's threshold and delay, the pump's packet from its
+open-circuit voltage and output resistance, the load and the divider's current, and the divider and buffer's lag.
+The step bench measures its parameters at each corner in short block runs of the same netlists (pump and clock gate
+held at 6 and 9 V, divider and buffer, and the extracted core with its phases and bias), runs it in Icarus at the
+four step instants of the transistor runs and through the full-scale step after its own 7 V trim, and prints the
+model's figures beside the transistors' (`make model-check`).
+
+READY's registers run on CLK's falling edge, where PEN is stable. Its self-checking testbench (tb/) drives it from
+the model through a settled output, a downward step from 9 to 5 V, EN low for three frames, 32 of 32 enabled
+cycles and DMAX changed at a frame boundary, and a reset test counts unknown outputs after reset in Icarus. flow/
+takes READY through the kit's stock OpenROAD flow on sky130hd at a slow and a fast corner with a 5 % derate.
+LVS of READY is not run, because the stock flow's LVS target fails as installed.
+
 ## Results
 
 The figures below come from one `.ci/run` of a clean clone of this design under `taskset -c 0,1` (two cores,
@@ -83,6 +120,10 @@ target that needs the extracted core draws it with Magic.
 | `make trim-long` | the trim bench with 5 us runs at a 0.25 ns step cap, every run simulated (recorded in `doc/design_notes.md`) |
 | `make step-long` | the step bench with its steps 4 us after the start, at a 0.25 ns step cap, all four runs simulated (recorded in `doc/design_notes.md`) |
 | `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges |
+| `make model-check` | the step bench at CORNER: block runs, the loop model and the four transistor steps, the model's figures beside the transistors' |
+| `make ready` | READY's testbench around the model and its reset test in Icarus |
+| `make flow` | READY through the stock OpenROAD flow at the slow and fast corners |
+| `make datasheet` | doc/datasheet.md and its plots from the last `make signoff` (or CI) run and a `.noise` run at tt |
 | `make signoff` | the whole `signoff run` of `signoff/sprig.toml` |
 | `make cpu` | the CPU seconds of the last `make signoff`, bench by bench |
 
@@ -96,8 +137,10 @@ SIGNOFF PASS is signed off. What is not met or not built yet stands in `signoff/
 |---|---|
 | cells/ | one SPICE subcircuit for each block, `sprig_core` and `sprig_top` |
 | benches/ | ngspice testbenches; `regulated.inc` and `staircase.inc` start the regulated benches on their steady state |
-| sprig/ | the measurements of the whole-circuit benches, the trim bench, the error budget, CPU accounting |
+| sprig/ | the measurements of the whole-circuit benches, the trim and step command benches, the model's block runs and runs, READY's bench, the error budget, the datasheet and CPU accounting |
 | layout/ | the Magic Tcl of `sprig_core` and the script that draws its PNG |
 | tests/ | tests of the measurement code; `tests/faults/` holds the planted faults |
 | signoff/ | the locked limits, the configurations of the whole circuit and of the drawn core, and the pending list |
-| doc/ | design review table, design notes and the layout plot |
+| model/ | the real-number loop model and its run top |
+| rtl/, tb/, flow/ | READY, its testbench and reset test, and its OpenROAD flow script |
+| doc/ | datasheet, design review table, design notes and the plots |

@@ -442,6 +442,91 @@ ripple runs simulate the extracted core; the ripple runs failed the settled chec
 unsettled means. The offset at VFB (4.13 mV sigma) is over the charge balance's 3 mV budget, and it is the largest
 term.
 
+## Model, READY and its flow
+
+### Loop model and its parameters
+
+The model (model/sprig_model.sv) steps once a clock period. The step bench measures its parameters at each corner
+in three block runs of the same netlists as its transistor runs: two pumps with their clock gates pumping every
+cycle into outputs held at 6 and 9 V (0.8 us, 0.25 ns cap), three dividers with their buffers and bias at 5, 9 and
+8 V with a 100 mV step at 8 V (120 ns, 0.1 ns cap), and the extracted core with its phases, bias and clock gate
+through a schedule of errors (3.6 us, 1 ns cap). Together they simulate 4.52 us a corner and cost 114 to 164 CPU
+seconds, most of it the core. The parameters at the three corners (`signoff sim signoff/sprig.toml step`, extracted
+core, 2026-12-21):
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VOC | 23.86 V | 19.18 V | 28.75 V |
+| ROUT | 488.9 kOhm | 541.2 kOhm | 452.4 kOhm |
+| TPACKET | 34.2 ns | 34.3 ns | 34.4 ns |
+| RATIO | 0.099994 | 0.099999 | 0.099988 |
+| RDIV | 4.70 MOhm | 3.78 MOhm | 5.77 MOhm |
+| TAUFB | 4.0 ns | 6.4 ns | 4.5 ns |
+| KI | 0.180 | 0.176 | 0.181 |
+| KP | 2.81 | 2.71 | 2.77 |
+| OFFSET | 6.06 mV | 5.53 mV | 5.24 mV |
+| VTH | 10.2 mV | 32.3 mV | -1.0 mV |
+| LIMH, LIML | 49.8, -46.3 mV | 44.0, -44.9 mV | 53.9, -54.2 mV |
+| BLEED | 0.199 | 0.194 | 0.185 |
+| DELAY | 2.5 ns | 4.5 ns | 1.8 ns |
+
+- The core run first read the charge balance's offset about 20 % low with the default charge tolerance. It runs with
+  chgtol = 1e-16, which costs 1.7 times as much.
+- The threshold VTH lumps the decision comparator's offset and the Cz reset's charge, and it moves from -1 to +32 mV
+  across the corners. An open ramp through it would need 60 cycles or more, so the core run reads u_i in phase 1
+  and sets the next cycle's error so that each decision sees a trial value, halving the step from 32 to 0.3 mV.
+- KI and KP are 10 % under the capacitor ratios (0.2 and 3), and 19 to 25 % of a step of the error reaches u_i one
+  cycle late, while VCM recovers from the charge balance's kick. The model takes the steady sum.
+- OFFSET is 5.2 to 6.1 mV at VFB, twice the charge balance's 3 mV budget, and it is what puts the untrimmed output
+  about 50 mV low. The regulated state it implies, VTH - KP OFFSET, is -7, +17 and -15 mV at tt, ss_cold and ff_hot,
+  against -5, +19 and -28 mV in scratch runs of the trim deck.
+- DELAY is 4.5 ns at ss_cold from CLKI to PEN with the clock gate's latch as load. The packet still comes in the
+  low half of the clock, 34 ns after the edge, so the loop delay stays one cycle.
+
+The model with these parameters gives an untrimmed error at 7 V of -57.5, -49.0 and -50.3 mV (tt, ss_cold, ff_hot;
+the transistors' start-up run gave -52.1 mV at tt), and after its own 7 V trim (code 10 at every corner) settles
+from a settled 5 V to within 100 mV of 9 V in 4.23, 8.28 and 3.28 us, peaking at 9.22, 9.12 and 9.26 V.
+
+The model's limit cycle wanders as the circuit's does. A 60 us run at 7.8 V with the nominal parameters gave 2 us
+means from +4 to +11 mV above 7.8 V with no trend, and its step runs, as long as the transistors', failed the
+settled check on their partial-period bound (2.3 to 2.9 mV). The model's step runs therefore start 4 us (80 clock
+periods) earlier and run 12 us after the step, at the same clock phase as the transistors' steps.
+
+### Planted faults of the model and of READY
+
+- The model's fault (tests/faults/transposed_divider_base.patch) draws the string resistor under the lowest tap
+  485.554 um long in place of 458.554 um. The divider bench at tt gave a ratio 5.1 % high at code 8 and 0.10241 at
+  code 15, so even the highest code leaves 9 V at 8.79 V. In the step bench at tt on a patched copy the divider's
+  block run gave RATIO = 0.1051, the model's own trim went to code 15 with -394.8 mV untrimmed, and its full-scale
+  step ended outside the 100 mV band (peak 8.92 V), so fullscale_model printed no figure. A first choice, stage 10's
+  three units drawn at the single-unit size, cut the pump's current into 9 V only from 23.1 to 17.9 uA (pump bench,
+  ss_cold_rc_high), too little to fail the row with certainty.
+- READY's fault (tests/faults/late_idle_stop.patch) tests the registered count of idle cycles where its next value
+  is meant, so READY falls on the 17th idle cycle. The testbench gave two failures in the downward step, and none on
+  the clean RTL.
+
+### READY and its flow
+
+- sky130_fd_sc_hd has no falling-edge register with an asynchronous set, so the frame's spoiled flag became a
+  rising-edge dfstp_1 clocked through an inverter, and the clock tree skips that one-sink net (CTS-0041). It is
+  still timed on its real clock path.
+- EN is asynchronous to CLK. Its clear is bounded by a 10 ns maximum delay and its removal check is false, while
+  its release reaches the logic through two flops. The worst setup slack at both corners is that bounded clear into
+  the spoiled flag, and the worst hold is the release chain (0.12 ns at the fast corner).
+- The slow corner is ss at -40 C and 1.60 V, slower than ss at 100 C for these cells, and the fast one ff at -40 C
+  and 1.95 V, which left less hold slack than ff at 100 C. With the 5 % derate the flow gave setup slacks of 9.31
+  and 9.77 ns, hold slacks of 0.53 and 0.12 ns and no routed violation (`make flow`, 27 registers, 118 cells,
+  about a minute).
+
+### Output noise
+
+ngspice has no periodic noise analysis, so the datasheet's noise is a `.noise` estimate of the feedback path alone
+(benches/noise.sp under benches/noise.toml, divider at code 8, buffer and bias, VOUT held at 8 V, tt, schematic).
+It runs under the sparse solver, because the whole circuit's KLU option breaks `.noise`. The buffer's output
+carried 378.7 uV rms from 1 kHz to 100 MHz, 93.9 nV/rtHz at 100 kHz and 30.5 nV/rtHz at 10 MHz (`signoff sim
+benches/noise.toml noise`, 2026-12-21). Ten times it, 3.8 mV rms, bounds the output's random noise, because the
+charge balance folds all of it into the loop's band.
+
 ## Benches and simulation
 
 - The first phase bench took 29 CPU seconds for 400 ns, because a 20 ps print step also capped the time step. Benches
