@@ -26,9 +26,11 @@ module sprig_model (
     real LIML = -0.05;
     real BLEED = 1.0 / 6.0;
 
-    // pump
+    // pump, pumping in every cycle and after idle cycles
     real VOC = 25.0;
     real ROUT = 500e3;
+    real VOCIDLE = 25.8;
+    real ROUTIDLE = 485e3;
     real TPACKET = 32e-9;
 
     // load, divider and buffer
@@ -44,7 +46,7 @@ module sprig_model (
     real UI0 = 0.0;
 
     real updated, rise, period, error;
-    logic decided;
+    logic decided, pumped;
     logic [1:0] sync;
     logic run;
 
@@ -65,6 +67,8 @@ module sprig_model (
         BLEED = given("BLEED", BLEED);
         VOC = given("VOC", VOC);
         ROUT = given("ROUT", ROUT);
+        VOCIDLE = given("VOCIDLE", VOCIDLE);
+        ROUTIDLE = given("ROUTIDLE", ROUTIDLE);
         TPACKET = given("TPACKET", TPACKET);
         CL = given("CL", CL);
         IL = given("IL", IL);
@@ -79,6 +83,7 @@ module sprig_model (
         ui = UI0;
         pen = 1'b0;
         trip = 1'b0;
+        pumped = 1'b0;
         sync = 2'b00;
         updated = 0.0;
         rise = -1.0;
@@ -129,7 +134,9 @@ module sprig_model (
         pen <= #(DELAY * 1e9) decided;
         #(TPACKET * 1e9);
         advance();
-        if (decided) vout = vout + (VOC - vout) * period / (ROUT * CL);
+        if (decided && pumped) vout = vout + (VOC - vout) * period / (ROUT * CL);
+        else if (decided) vout = vout + (VOCIDLE - vout) * period / (ROUTIDLE * CL);
+        pumped = decided;
     end
 
 endmodule

@@ -14,7 +14,7 @@ from . import measure, raw, trim
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 50e-9
 BEFORE = 1e-9
-KEYS = ("VOC", "ROUT", "TPACKET", "RATIO", "FBOFFSET", "RDIV", "TAUFB", "KI", "KP", "OFFSET", "VTH", "LIMH", "LIML",
+KEYS = ("VOC", "ROUT", "VOCIDLE", "ROUTIDLE", "TPACKET", "RATIO", "FBOFFSET", "RDIV", "TAUFB", "KI", "KP", "OFFSET", "VTH", "LIMH", "LIML",
         "BLEED", "DELAY")
 
 # pump
@@ -22,6 +22,7 @@ HELD = (6.0, 9.0)
 PACKET_AT = 8.0
 PUMP_STOP = 0.8e-6
 PUMP_CYCLES = 6
+IDLE_PERIOD = 3
 PUMP_CAP = 0.25e-9
 PUMP_SETTLED = 0.02
 
@@ -77,7 +78,7 @@ def control(saved, stop, cap):
 
 # pump
 
-PUMP_SAVED = ("v(clki)",) + tuple(f"i(vhold{volts:g})" for volts in HELD)
+PUMP_SAVED = ("v(clki)",) + tuple(f"i(vhold{volts:g}{idle})" for idle in ("", "i") for volts in HELD)
 
 
 def pump_deck(header, netlist):
@@ -102,13 +103,17 @@ def pump_deck(header, netlist):
         "rclki clkisrc clki 50",
         "vpen pensrc 0 {vdd}",
         "rpen pensrc pen 1k",
+        "* PEN high across one falling edge of CLKI in three, as in regulation",
+        "vpenidle penidlesrc 0 pulse(0 {vdd} 55n 1n 1n 38n 150n)",
+        "rpenidle penidlesrc penidle 1k",
     ]
-    for volts in HELD:
-        name = f"{volts:g}"
+    for volts, name, enable in [(volts, f"{volts:g}", "pen") for volts in HELD] + \
+            [(volts, f"{volts:g}i", "penidle") for volts in HELD]:
         lines += [
             "",
-            f"* held at {name} V from the regulation staircase",
-            f"xgate{name} vdd vddio 0 clki pen ph1_{name} ph2_{name} sprig_clkgate",
+            f"* held at {volts:g} V from the regulation staircase, "
+            + ("pumped every cycle" if enable == "pen" else "pumped after two idle cycles"),
+            f"xgate{name} vdd vddio 0 clki {enable} ph1_{name} ph2_{name} sprig_clkgate",
             f"cw_ph1_{name} ph1_{name} 0 30f",
             f"cw_ph2_{name} ph2_{name} 0 30f",
             f"xpump{name} vddp 0 ph1_{name} ph2_{name} out{name} sprig_pump",
@@ -173,9 +178,13 @@ def pump_figures(w):
     rises = cycle_rises(t, w["v(clki)"], PUMP_CYCLES)
     points = [(volts, pump_current(t, w[f"i(vhold{volts:g})"], rises)) for volts in HELD]
     voc, rout = pump_line(points)
+    # a packet after idle cycles, as in regulation: each of its three-cycle periods carries one packet
+    idle = [(volts, IDLE_PERIOD * pump_current(t, w[f"i(vhold{volts:g}i)"], rises)) for volts in HELD]
+    vocidle, routidle = pump_line(idle)
     (v1, p1), (v2, p2) = [(volts, packet_time(t, w[f"i(vhold{volts:g})"], rises)) for volts in HELD]
     tpacket = p1 + (p2 - p1) * (PACKET_AT - v1) / (v2 - v1)
-    return {"VOC": voc, "ROUT": rout, "TPACKET": tpacket}, {"tpacket6_ns": 1e9 * p1, "tpacket9_ns": 1e9 * p2}
+    return ({"VOC": voc, "ROUT": rout, "VOCIDLE": vocidle, "ROUTIDLE": routidle, "TPACKET": tpacket},
+            {"tpacket6_ns": 1e9 * p1, "tpacket9_ns": 1e9 * p2})
 
 
 # divider and buffer
@@ -610,7 +619,8 @@ def write(folder, values):
     (Path(folder) / "model_parameters.json").write_text(json.dumps(values, indent=2) + "\n")
 
 
-PRINTED = (("VOC", "voc_v", 1), ("ROUT", "rout_kohm", 1e-3), ("TPACKET", "tpacket_ns", 1e9), ("RATIO", "ratio", 1),
+PRINTED = (("VOC", "voc_v", 1), ("ROUT", "rout_kohm", 1e-3), ("VOCIDLE", "vocidle_v", 1),
+           ("ROUTIDLE", "routidle_kohm", 1e-3), ("TPACKET", "tpacket_ns", 1e9), ("RATIO", "ratio", 1),
            ("FBOFFSET", "fboffset_mv", 1e3), ("RDIV", "rdiv_mohm", 1e-6), ("TAUFB", "taufb_ns", 1e9), ("KI", "ki", 1),
            ("KP", "kp", 1), ("OFFSET", "offset_mv", 1e3), ("VTH", "vth_mv", 1e3), ("LIMH", "limh_mv", 1e3),
            ("LIML", "liml_mv", 1e3), ("BLEED", "bleed", 1), ("DELAY", "delay_ns", 1e9))

@@ -10,7 +10,7 @@ from . import measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "sprig_model.sv", ROOT / "model" / "sprig_model_run.sv"]
-NAMES = ("VOC", "ROUT", "TPACKET", "RATIO", "FBOFFSET", "RDIV", "TAUFB", "KI", "KP", "OFFSET", "VTH", "LIMH", "LIML",
+NAMES = ("VOC", "ROUT", "VOCIDLE", "ROUTIDLE", "TPACKET", "RATIO", "FBOFFSET", "RDIV", "TAUFB", "KI", "KP", "OFFSET", "VTH", "LIMH", "LIML",
          "BLEED", "DELAY")
 LOGIC_HIGH = 1.8
 FULLSCALE = (0.5, 0.9)

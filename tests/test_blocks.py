@@ -32,16 +32,19 @@ def steps(t, changes, start, edge=0.2e-9):
 
 # pump
 
-def pump_wave(currents=(36e-6, 30e-6), centroids=(33e-9, 36e-9), cycles=16, drift=0.0):
+def pump_wave(currents=(36e-6, 30e-6), centroids=(33e-9, 36e-9), cycles=16, drift=0.0, idle=(39e-6, 33e-6)):
     """Each held output takes a triangular pulse a cycle, centred the given time after CLKI rises, of the mean
-    current given; drift adds that share of the current over the run."""
+    current given; drift adds that share of the current over the run. The outputs pumped after two idle cycles take
+    a pulse every third cycle, whose charge a pumped cycle would carry at the idle current given."""
     t = np.arange(0, cycles * 50e-9 + GRID / 2, GRID)
     rises = 50e-9 * np.arange(1, cycles)
     vectors = {"time": t, "v(clki)": 1.8 - square(t, rises - 25e-9, 1.8)}
-    for volts, current, centre in zip(blocks.HELD, currents, centroids):
-        phase = (t - 50e-9) % 50e-9
+    phase = (t - 50e-9) % 50e-9
+    third = np.floor((t - 50e-9) / 50e-9) % 3 == 0
+    for volts, current, centre, spaced in zip(blocks.HELD, currents, centroids, idle):
         pulse = np.clip(1 - np.abs(phase - centre) / 5e-9, 0, None) * (t >= 50e-9)
         vectors[f"i(vhold{volts:g})"] = pulse * current * 10 * (1 + drift * t / t[-1])
+        vectors[f"i(vhold{volts:g}i)"] = pulse * third * spaced * 10 * (1 + drift * t / t[-1])
     return vectors
 
 
@@ -54,6 +57,15 @@ def test_pump_gives_voc_rout_and_the_packet_time_at_8_v():
     assert figures["TPACKET"] == pytest.approx(35e-9, abs=0.05e-9)
     assert details["tpacket6_ns"] == pytest.approx(33, abs=0.05)
     assert details["tpacket9_ns"] == pytest.approx(36, abs=0.05)
+
+
+def test_pump_after_idle_cycles_gives_its_own_line():
+    figures, _ = blocks.pump_figures(pump_wave())
+    # a packet of 39 uA a cycle at 6 V and 33 uA at 9 V, one cycle in three: 500 kOhm from 25.5 V
+    assert figures["ROUTIDLE"] == pytest.approx(500e3, rel=1e-3)
+    assert figures["VOCIDLE"] == pytest.approx(25.5, rel=1e-3)
+    figures, _ = blocks.pump_figures(pump_wave(idle=(36e-6, 33e-6)))
+    assert figures["ROUTIDLE"] == pytest.approx(1e6, rel=1e-3)
 
 
 def test_pump_packet_time_follows_either_order():

@@ -3,7 +3,7 @@ import pytest
 
 from sprig import measure, model, post
 
-NOMINAL = {"VOC": 25.0, "ROUT": 500e3, "TPACKET": 32e-9, "RATIO": 0.1, "FBOFFSET": 0.0, "RDIV": 4.5e6,
+NOMINAL = {"VOC": 25.0, "ROUT": 500e3, "VOCIDLE": 25.0, "ROUTIDLE": 500e3, "TPACKET": 32e-9, "RATIO": 0.1, "FBOFFSET": 0.0, "RDIV": 4.5e6,
            "TAUFB": 10e-9, "KI": 0.2, "KP": 3.0, "OFFSET": 0.0, "VTH": 0.0, "LIMH": 0.05, "LIML": -0.05,
            "BLEED": 1 / 6, "DELAY": 1.5e-9}
 
@@ -98,3 +98,17 @@ def test_trip_cycles_count_each_held_cycle_once(program, case):
     edges_high = {round((t - 25e-9) / 50e-9) for t in w["time"][high] if abs((t - 25e-9) / 50e-9 - round((t - 25e-9) / 50e-9)) < 1e-3}
     assert model.trip_cycles(w) == len(edges_high) > 0
     assert model.trip_cycles(model.run(program, case, "none", NOMINAL, 0.8, stop=2e-6)) == 0
+
+
+def test_a_packet_after_an_idle_cycle_follows_the_idle_line(program, case):
+    # from 5 V every cycle pumps, so only the first packet after RUN follows VOCIDLE and ROUTIDLE
+    stronger = {**NOMINAL, "VOCIDLE": 35.0}
+    first = 157e-9
+    w = model.run(program, case, "idle", stronger, 0.5, 0.9, 0.0, 0.3e-6, start=(5.0, 0.0))
+    base = model.run(program, case, "every", NOMINAL, 0.5, 0.9, 0.0, 0.3e-6, start=(5.0, 0.0))
+    share = 50e-9 / (NOMINAL["ROUT"] * model.LOAD_CAPACITANCE)
+    jump = measure.sample(w["time"], w["v(vout)"], first + 5e-9) - measure.sample(base["time"], base["v(vout)"], first + 5e-9)
+    assert jump == pytest.approx(10.0 * share, rel=0.02)
+    # the packets after it follow the pumping line, so the gap does not grow
+    later = measure.sample(w["time"], w["v(vout)"], first + 105e-9) - measure.sample(base["time"], base["v(vout)"], first + 105e-9)
+    assert later == pytest.approx(jump * (1 - share) ** 2, rel=0.05)

@@ -447,8 +447,8 @@ term.
 ### Loop model and its parameters
 
 The model (model/sprig_model.sv) steps once a clock period. The step bench measures its parameters at each corner
-in three block runs of the same netlists as its transistor runs: two pumps with their clock gates pumping every
-cycle into outputs held at 6 and 9 V (0.8 us, 0.25 ns cap), three dividers with their buffers and bias at 5, 9 and
+in three block runs of the same netlists as its transistor runs: four pumps with their clock gates, two pumping
+every cycle and two one cycle in three, into outputs held at 6 and 9 V (0.8 us, 0.25 ns cap), three dividers with their buffers and bias at 5, 9 and
 8 V with a 100 mV step at 8 V (120 ns, 0.1 ns cap), and the extracted core with its phases, bias and clock gate
 through a schedule of errors (3.6 us, 1 ns cap). Together they simulate 4.52 us a corner and cost 114 to 164 CPU
 seconds, most of it the core. The parameters at the three corners (`signoff sim signoff/sprig.toml step`, extracted
@@ -458,6 +458,8 @@ core, 2026-12-21):
 |---|---|---|---|
 | VOC | 23.86 V | 19.18 V | 28.75 V |
 | ROUT | 488.9 kOhm | 541.2 kOhm | 452.4 kOhm |
+| VOCIDLE | 24.59 V | 19.78 V | 29.73 V |
+| ROUTIDLE | 472.6 kOhm | 530.4 kOhm | 431.1 kOhm |
 | TPACKET | 34.2 ns | 34.3 ns | 34.4 ns |
 | RATIO | 0.099994 | 0.099999 | 0.099988 |
 | RDIV | 4.70 MOhm | 3.78 MOhm | 5.77 MOhm |
@@ -483,14 +485,50 @@ core, 2026-12-21):
 - DELAY is 4.5 ns at ss_cold from CLKI to PEN with the clock gate's latch as load. The packet still comes in the
   low half of the clock, 34 ns after the edge, so the loop delay stays one cycle.
 
-The model with these parameters gives an untrimmed error at 7 V of -57.5, -49.0 and -50.3 mV (tt, ss_cold, ff_hot;
+The model with these parameters gives an untrimmed error at 7 V of -56.3, -49.4 and -49.2 mV (tt, ss_cold, ff_hot;
 the transistors' start-up run gave -52.1 mV at tt), and after its own 7 V trim (code 10 at every corner) settles
-from a settled 5 V to within 100 mV of 9 V in 4.23, 8.28 and 3.28 us, peaking at 9.22, 9.12 and 9.26 V.
+from a settled 5 V to within 100 mV of 9 V in 4.38, 8.28 and 3.33 us, peaking at 9.20, 9.12 and 9.32 V (scratch
+runs of the committed model on the parameters of the long step runs below).
+
+- A packet after idle cycles is 8 to 10 % larger at 7.8 V than a cycle of continuous pumping (VOCIDLE and ROUTIDLE,
+  from the pumps that run one cycle in three), because the stages recover while the clock is gated. With the
+  continuous figures alone the model pumped every 2.85, 2.32 and 4.12 clocks at tt, ss_cold and ff_hot, where the
+  transistors' step runs pumped every 3.06, 2.65 and 4.42 clocks before their steps; with the packet after idle
+  cycles it pumps every 3.09, 2.16 and 4.55 clocks, with a ripple of 109, 75 and 162 mV against the transistors'
+  100, 84 and 157 mV (same runs, 1 to 3.9 us).
 
 The model's limit cycle wanders as the circuit's does. A 60 us run at 7.8 V with the nominal parameters gave 2 us
 means from +4 to +11 mV above 7.8 V with no trend, and its step runs, as long as the transistors', failed the
 settled check on their partial-period bound (2.3 to 2.9 mV). The model's step runs therefore start 4 us (80 clock
 periods) earlier and run 12 us after the step, at the same clock phase as the transistors' steps.
+
+### Model against the transistors on the program step
+
+`make step-long` (every transistor run at a 0.25 ns cap, steps 4 us after the start, 2026-12-21, the block runs and
+the model in the same bench) gave, in us, the settle time from each of the four instants:
+
+| corner | transistors | mean | model, continuous packet | mean | model, with the packet after idle cycles | mean |
+|---|---|---|---|---|---|---|
+| tt | 0.98, 0.64, 0.60, 0.56 | 0.695 | 0.48, 0.43, 0.40, 0.36 | 0.419 | 0.83, 0.28, 0.05, 0.01 | 0.294 |
+| ss_cold | 1.78, 1.45, 1.26, 1.58 | 1.516 | 1.08, 1.38, 1.36, 1.23 | 1.265 | 0.93, 1.33, 1.31, 1.28 | 1.215 |
+| ff_hot | 0.43, 0.07, 0.36, 0.31 | 0.293 | 0.03, 0.28, 0.21, 0.16 | 0.171 | 0.03, 0.18, 0.01, 0.26 | 0.121 |
+
+Every transistor run there fails the settled check (4, 2 and 15 of the checks at tt, ss_cold and ff_hot), so the
+row has no figure, but the means miss the 20 % of model_agreement by 40 and 58 % at tt and ff_hot and 17 and 20 % at
+ss_cold. Three changes to the model were tried on the same parameters and step instants:
+
+| attempt | change | model means, tt / ss_cold / ff_hot |
+|---|---|---|
+| 1 | the share of KI that reaches u_i one cycle late (0.19 at tt, 0.24 at ff_hot, from the core run) | no settle time moved at tt or ff_hot (four instants 12.5 ns apart from 2 us), ss_cold not run |
+| 2 | the fall of VINT - MID with u_i (-0.25 of u_i at tt, -0.12 at ff_hot) in the decision, with 1 and the packet after idle cycles | 0.307 / 1.240 / 0.171 |
+| 3 | the packet after idle cycles | 0.294 / 1.215 / 0.121 |
+
+The third is kept, because it brings the model's limit cycle to the transistors' (above); the first two gave no
+steady gain and are not in the model. The cause of the spread is the figure itself: the overshoot after the step,
+averaged from 0.2 to 1.2 us, is 16 to 29 mV at tt, 43 to 45 mV at ss_cold and 4 to 16 mV at ff_hot on the
+transistors, and 16 to 26, 29 to 49 and 7 to 17 mV on the model. These tails sit at the 30 mV band, so whether one
+regulation cycle's mean crosses it decides the settle time, and a few mV of wander move it by a regulation cycle or
+more.
 
 ### Planted faults of the model and of READY
 
