@@ -514,8 +514,9 @@ the model in the same bench) gave, in us, the settle time from each of the four 
 | ff_hot | 0.43, 0.07, 0.36, 0.31 | 0.293 | 0.03, 0.28, 0.21, 0.16 | 0.171 | 0.03, 0.18, 0.01, 0.26 | 0.121 |
 
 Every transistor run there fails the settled check (4, 2 and 15 of the checks at tt, ss_cold and ff_hot), so the
-row has no figure, but the means miss the 20 % of model_agreement by 40 and 58 % at tt and ff_hot and 17 and 20 % at
-ss_cold. Three changes to the model were tried on the same parameters and step instants:
+row has no figure. The model's means differ from the transistors' by 40, 17 and 42 % with the continuous packet and
+by 58, 19.9 and 59 % with the packet after idle cycles (tt, ss_cold, ff_hot), against the row's 20 %. Three changes
+to the model were tried on the same parameters and step instants:
 
 | attempt | change | model means, tt / ss_cold / ff_hot |
 |---|---|---|
