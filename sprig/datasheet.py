@@ -8,6 +8,7 @@ that names that run, which .ci/run writes beside it. The open items come from si
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -20,8 +21,9 @@ from . import measure, model, raw  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 PENDING = Path("signoff/pending")
-EXTRACTED = "transistors, extracted core"
-SOURCES = {"fullscale_model": "model", "model_agreement": "model against transistors, extracted core",
+EXTRACTED = "transistors, core extracted"
+CONFIGURATIONS = (Path("signoff/sprig.limits.toml"), Path("signoff/sprig.toml"))
+SOURCES = {"fullscale_model": "model", "model_agreement": "model against transistors, core extracted",
            "buffer_pm": "schematic", "ota_pm_phase1": "schematic", "ota_pm_phase2": "schematic",
            "bias_startup": "schematic", "ready_bench": "RTL and model", "ready_reset": "RTL",
            "ready_setup_slow": "routed layout", "ready_setup_fast": "routed layout", "ready_hold_slow": "routed layout",
@@ -33,21 +35,39 @@ class DatasheetError(Exception):
     """An input of the datasheet is missing or can't be read."""
 
 
-def read_table(path):
-    """[{column: text}] of the rows of signoff's spec/table.md."""
+def row_names(paths=CONFIGURATIONS):
+    """{about: name} of the [[spec]] rows of the configuration, since signoff's table names each row by its about."""
+    names = {}
+    for path in paths:
+        try:
+            rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        names |= {row["about"]: row["name"] for row in rows if "about" in row}
+    return names
+
+
+def read_table(path, names=None):
+    """[{column: text}] of the rows of signoff's spec/table.md, each with its row name under "name"."""
     try:
         lines = [line for line in Path(path).read_text().splitlines() if line.startswith("|")]
     except OSError as error:
         raise DatasheetError(f"{path}: {error.strerror}") from None
     if len(lines) < 3 or not re.match(r"^\|[-| ]+\|$", lines[1]):
         raise DatasheetError(f"{path}: no table")
-    names = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    if names[:2] != ["Row", "Limit"] or "Status" not in names:
-        raise DatasheetError(f"{path}: columns {names}")
+    columns = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if columns[:2] != ["Row", "Limit"] or "Status" not in columns:
+        raise DatasheetError(f"{path}: columns {columns}")
     rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
-    if any(len(row) != len(names) for row in rows):
-        raise DatasheetError(f"{path}: a row does not have {len(names)} columns")
-    return [dict(zip(names, row)) for row in rows]
+    if any(len(row) != len(columns) for row in rows):
+        raise DatasheetError(f"{path}: a row does not have {len(columns)} columns")
+    table = [dict(zip(columns, row)) for row in rows]
+    known = row_names() if names is None else names
+    for row in table:
+        if row["Row"] not in known:
+            raise DatasheetError(f"{path}: no [[spec]] row is about '{row['Row']}'")
+        row["name"] = known[row["Row"]]
+    return table
 
 
 def read_values(path):
@@ -90,7 +110,7 @@ def plot_startup(spec, target, run):
     w = wave(spec / "startup" / "tt" / "startup.raw", "v(vout)")
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(1e6 * w["time"], w["v(vout)"], linewidth=0.8)
-    axis.set(xlabel="time (us)", ylabel="VOUT (V)", title="Start-up from EN at VIN = 0.7 V, tt")
+    axis.set(xlabel="time (us)", ylabel="VOUT (V)", title="Start-up from supply ramps and EN at VIN = 0.7 V, tt")
     finish(figure, axis, target, f"{run}, startup bench, {EXTRACTED}")
 
 
@@ -160,16 +180,54 @@ def finish(figure, axis, target, caption):
 
 
 def results_table(table):
-    lines = ["| row | limit | figure | unit | where | from | status |", "|---|---|---|---|---|---|---|"]
+    lines = ["| row | quantity | limit | figure | unit | where | from | status |", "|---|---|---|---|---|---|---|---|"]
     for row in table:
-        lines.append(f"| {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | {row['Where']} | "
-                     f"{source_of(row['Row'])} | {row['Status']} |")
+        lines.append(f"| {row['name']} | {row['Row']} | {row['Limit']} | {row['Worst'] or '-'} | {row['Unit']} | "
+                     f"{row['Where'] or '-'} | {source_of(row['name'])} | {row['Status']} |")
     return "\n".join(lines)
 
 
-def text(run, table, values, noise, plots, pending):
-    open_rows = [row["Row"] for row in table if row["Status"].lower() not in ("met", "pass", "passed")]
-    stretch = [row for row in table if "stretch" in row["Row"]]
+def read_step(spec):
+    """{corner: {figure: (value, unsettled)}} printed by the step bench at each corner, where unsettled marks a
+    figure printed as a comment because its run failed a settled check."""
+    found = {}
+    for corner in CORNERS:
+        logs = sorted((spec / "step" / corner).glob("*.log"))
+        printed = "".join(log.read_text(errors="replace") for log in logs)
+        found[corner] = {name: (float(value), bool(mark)) for mark, name, value in
+                         re.findall(r"(?m)^(\* unsettled run: )?(\w+) = ([-+0-9.eE]+)\s*$", printed)}
+        if "block_voc_v" not in found[corner]:
+            raise DatasheetError(f"the step bench printed no block figures at {corner}")
+    return found
+
+
+def model_table(step):
+    rows = [("pump open-circuit voltage, every cycle / after idle cycles", "block_voc_v", "block_vocidle_v", "V"),
+            ("pump output resistance, every cycle / after idle cycles", "block_rout_kohm", "block_routidle_kohm", "kOhm"),
+            ("k_i, k_p", "block_ki", "block_kp", ""),
+            ("charge balance offset at VFB", "block_offset_mv", None, "mV"),
+            ("decision threshold on u_i + k_p e", "block_vth_mv", None, "mV"),
+            ("integral limits", "block_limh_mv", "block_liml_mv", "mV"),
+            ("decision delay", "block_delay_ns", None, "ns"),
+            ("divider and buffer lag", "block_taufb_ns", None, "ns"),
+            ("model: untrimmed error at 7 V", "model_untrimmed7_mv", None, "mV"),
+            ("model: full-scale settling, peak VOUT", "model_fullscale_us", "model_fullscale_peak_v", "us, V"),
+            ("model: program-step settling, mean of four instants", "model_mean_settle_us", None, "us")]
+    lines = ["| quantity | " + " | ".join(CORNERS) + " | unit |", "|---|" + "---|" * len(CORNERS) + "---|"]
+    for label, first, second, unit in rows:
+        cells = []
+        for corner in CORNERS:
+            values = [step[corner].get(name) for name in (first, second) if name]
+            cells.append(" / ".join("-" if value is None else f"{value[0]:.4g}" + " (unsettled)" * value[1]
+                                    for value in values))
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
+    return "\n".join(lines + ["", "A figure marked unsettled comes from runs that failed the settled check, so no row "
+                                   "takes it."])
+
+
+def text(run, table, values, noise, plots, pending, step):
+    open_rows = [row["name"] for row in table if not row["Status"].startswith("met") and "stretch" not in row["Status"]]
+    stretch = [row for row in table if "stretch" in row["Status"]]
     lines = [
         "# SPRIG datasheet",
         "",
@@ -179,7 +237,8 @@ def text(run, table, values, noise, plots, pending):
         "a switched-capacitor stage takes the charge Cs (VIN - VFB), a PI integrator sums it, and a StrongARM",
         "comparator decides whether the next cycle pumps. READY reports a regulated output from the duty of the pump.",
         "",
-        f"Every figure below comes from {run}, unless its caption names another run. Its rows were judged by",
+        f"This page and its plots are generated by `make datasheet` (sprig/datasheet.py). Every figure below comes",
+        f"from {run}, unless its caption names another run. Its rows were judged by",
         "`signoff run signoff/sprig.toml`, whose whole-circuit benches simulate the extracted layout of the core",
         "(charge balance, OTA and comparators) with the schematics of the other blocks.",
         "",
@@ -230,15 +289,26 @@ def text(run, table, values, noise, plots, pending):
         "## Electrical characteristics",
         "",
         "Each row is the specification's, with the worst figure over the corners and mismatch samples that it holds",
-        "(signoff's table of the run). A row whose figure is missing was not measured in that run.",
+        "(signoff's table of the run). A row whose figure is missing was not measured in that run. Signoff writes",
+        "\"on the schematic\" where a run simulates any block from its schematic; in the whole-circuit runs that is",
+        "every block but the drawn core, which is simulated as its extracted layout.",
         "",
         results_table(table),
         "",
         "Stretch rows gate nothing and are printed as they stand: " + ", ".join(
-            f"{row['Row']} {row['Worst']} {row['Unit']} ({row['Status']})" for row in stretch) + ".",
+            f"{row['name']} ({row['Worst']} {row['Unit']}, {row['Status'].replace(' (stretch)', '')})" if row["Worst"]
+            else f"{row['name']} (not measured)" for row in stretch) + ".",
         "",
         "Rows not met or not measured in the run: " + (", ".join(open_rows) if open_rows else "none") + ". Their figures",
         "and reasons are in the pending list of the design (`signoff/pending`), summarised at the end.",
+        "",
+        "## Loop model",
+        "",
+        "The loop model (`model/sprig_model.sv`) takes its parameters at each corner from block runs of the pump, the",
+        "divider with its buffer, and the extracted core, made by the step bench of the run; the model's figures",
+        "below come from it with those parameters, after its own 7 V trim for the full-scale step.",
+        "",
+        model_table(step),
         "",
         "## Output noise",
         "",
@@ -288,14 +358,18 @@ def main(argv):
         table = read_table(spec / "table.md")
         values = read_values(spec / "values.csv")
         noise = read_noise(noise_folder)
+        step = read_step(spec)
         plots = []
         plot_startup(spec, doc / "datasheet_startup.png", run)
-        plots.append(("datasheet_startup.png", f"Start-up at VIN = 0.7 V, tt ({run}, {EXTRACTED})."))
+        plots.append(("datasheet_startup.png", f"Start-up from supply ramps and EN at VIN = 0.7 V, tt ({run}, "
+                                                f"{EXTRACTED})."))
         plot_ripple(spec, doc / "datasheet_ripple.png", run)
         plots.append(("datasheet_ripple.png", f"Ripple at 8 V at the three corners ({run}, {EXTRACTED})."))
         plot_step(spec, doc / "datasheet_step.png", run)
-        plots.append(("datasheet_step.png", f"Program step at tt, transistors and model ({run}, {EXTRACTED}; model "
-                                             "with its parameters from the same run's block runs)."))
+        plots.append(("datasheet_step.png", f"Program step at tt, transistors and model, at the first of the four "
+                                             f"instants ({run}, {EXTRACTED}; the model with its parameters from the "
+                                             "same bench's block runs). Where a run fails the settled check, as in "
+                                             "this run, the program_step row takes no figure from it."))
         if plot_setpoint(values, doc / "datasheet_setpoint.png", run):
             plots.append(("datasheet_setpoint.png", f"Set point after trim ({run}, {EXTRACTED})."))
         else:
@@ -303,7 +377,7 @@ def main(argv):
         plots.append(("sprig_core_layout.png", "The drawn core, sprig_core (make layout)."))
     except (DatasheetError, raw.RawError, measure.MeasureError, model.ModelError) as error:
         sys.exit(f"datasheet: {error}")
-    (doc / "datasheet.md").write_text(text(run, table, values, noise, plots, pending))
+    (doc / "datasheet.md").write_text(text(run, table, values, noise, plots, pending, step))
     print(f"wrote {doc / 'datasheet.md'}")
 
 

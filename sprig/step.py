@@ -42,10 +42,9 @@ def regulation_period(w, stop):
 
 
 def transistor_steps(folder, header, netlist, first, long, run):
-    """(instants, [(settle time or None, trips)]) of the transistor step runs."""
-    results, instants, at = [], [], first
+    """(the four step instants, [(settle time or None, trips)] of the transistor step runs simulated)."""
+    results, at = [], first
     for quarter in range(4):
-        instants.append(at)
         wave = f"../step{quarter}.raw"
         text = trim.deck(header, netlist, FROM, 8, source(at), at + AFTER, "program step", wave)
         w = trim.run(folder, f"step{quarter}", text, wave)

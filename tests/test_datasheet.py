@@ -4,24 +4,27 @@ from sprig import datasheet
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ripple | <= 300 | 133 | mV | ff_hot | 73.9 | 133 | met |
-| fullscale_model | <= 30 | 7.2 | us | ss_cold | 3.1 | 7.2 | met |
+| peak-to-peak ripple at 8 V | at most 300 | 133 | mV | ff_hot | 73.9 | 133 | met on the schematic |
+| model: VIN step from 0.5 to 0.9 V settles within 100 mV of 9 V | at most 30 | 7.2 | us | ss_cold | 3.1 | 7.2 | met on the schematic |
+| peak-to-peak ripple at 8 V, stretch | at most 150 | 133 | mV | ff_hot | 73.9 | 133 | met on the schematic (stretch) |
+| cycle-averaged output within 30 mV of its final mean after VIN steps from 0.78 to 0.80 V, worst of four step instants | at most 3 |  | us |  |  |  | not measured |
 """
 
 
 def test_table_rows_and_sources(case):
     (case / "table.md").write_text(TABLE)
     rows = datasheet.read_table(case / "table.md")
-    assert [row["Row"] for row in rows] == ["ripple", "fullscale_model"]
-    assert rows[1]["Worst"] == "7.2" and rows[0]["Status"] == "met"
+    assert [row["name"] for row in rows] == ["ripple", "fullscale_model", "ripple_stretch", "program_step"]
+    assert rows[1]["Worst"] == "7.2" and rows[0]["Status"] == "met on the schematic"
     assert datasheet.source_of("fullscale_model") == "model"
     assert datasheet.source_of("ripple") == datasheet.EXTRACTED
     assert datasheet.source_of("buffer_pm") == "schematic"
 
 
-@pytest.mark.parametrize("text", ["", "no table here\n", TABLE.replace("| met |\n", "|\n", 1),
-                                  TABLE.replace("| Row | Limit", "| Name | Bound")],
-                         ids=["empty", "prose", "short_row", "columns"])
+@pytest.mark.parametrize("text", ["", "no table here\n", TABLE.replace("| met on the schematic |\n", "|\n", 1),
+                                  TABLE.replace("| Row | Limit", "| Name | Bound"),
+                                  TABLE.replace("peak-to-peak ripple at 8 V |", "a row of no configuration |")],
+                         ids=["empty", "prose", "short_row", "columns", "unknown_row"])
 def test_a_garbled_table_fails(case, text):
     (case / "table.md").write_text(text)
     with pytest.raises(datasheet.DatasheetError):
@@ -60,6 +63,10 @@ def signoff_run(root):
         (spec / "ripple" / corner).mkdir(parents=True)
         raw.write(spec / "ripple" / corner / "ripple.raw", {"time": t, "v(vout)": vout + 1})
     (spec / "step" / "tt" / "model_step0").mkdir(parents=True)
+    for corner in datasheet.CORNERS:
+        (spec / "step" / corner).mkdir(parents=True, exist_ok=True)
+        (spec / "step" / corner / "command.log").write_text(
+            "block_voc_v = 23.9\nblock_ki = 0.18\n* unsettled run: model_mean_settle_us = 0.7\nmodel_fullscale_us = 4.2\n")
     t, vout, pen = regulation([7.8] * 20 + [8.0] * 30, 150e-9)
     raw.write(spec / "step" / "tt" / "step0.raw",
               {"time": t, "v(vout)": vout, "v(pen)": pen, "v(vinsrc)": 0.78 + 0.02 * (t > 3e-6)})
@@ -79,7 +86,12 @@ def test_the_datasheet_names_its_run_and_draws_its_curves(case, monkeypatch):
     datasheet.main([str(folder) for folder in folders])
     text = (case / "doc" / "datasheet.md").read_text()
     assert "the signoff run of commit abc1234 on 2026-12-21" in text and "0.92 V" in text
-    assert "| fullscale_model | <= 30 | 7.2 | us | ss_cold | model | met |" in text
+    assert ("| fullscale_model | model: VIN step from 0.5 to 0.9 V settles within 100 mV of 9 V | at most 30 | 7.2 | us "
+            "| ss_cold | model | met on the schematic |") in text
+    assert "Rows not met or not measured in the run: program_step." in text
+    assert "ripple_stretch (133 mV, met on the schematic)" in text
+    assert "| pump open-circuit voltage, every cycle / after idle cycles | 23.9 / - | 23.9 / - | 23.9 / - | V |" in text
+    assert "| model: program-step settling, mean of four instants | 0.7 (unsettled) |" in text
     assert "DMAX[4:0]" in text and "READY" in text and "estimate" in text and "program_step" in text
     for name in ("startup", "ripple", "step", "setpoint"):
         assert (case / "doc" / f"datasheet_{name}.png").stat().st_size > 1000

@@ -60,41 +60,53 @@ LVS of READY is not run, because the stock flow's LVS target fails as installed.
 
 ## Results
 
-The figures below come from one `.ci/run` of a clean clone of this design under `taskset -c 0,1` (two cores,
-`signoff run signoff/sprig.toml` and `signoff run signoff/core.toml`, 2026-12-21, 9,406 CPU seconds and 83
-minutes), at the corners tt (27 C, 1.8/3.3 V), ss_cold (-30 C, 1.62/3.0 V, res and cap low) and ff_hot (100 C,
-1.98/3.6 V, res and cap high). Every whole-circuit bench simulates the extracted layout of `sprig_core` with the
-schematics of the other blocks; the block benches are schematic. A row whose runs failed the settled check is not
-measured, and the figures those runs printed are marked unsettled here and given in `signoff/pending`.
+The figures below come from one `.ci/run` of a clean clone of commit e283924 on eight cores (`signoff run
+signoff/core.toml` and `signoff run signoff/sprig.toml`, 2026-12-21, 7,127 CPU seconds and 26 minutes), at the
+corners tt (27 C, 1.8/3.3 V), ss_cold (-30 C, 1.62/3.0 V, res and cap low) and ff_hot (100 C, 1.98/3.6 V, res and
+cap high). Every whole-circuit bench simulates the extracted layout of `sprig_core` with the schematics of the other
+blocks, the block benches are schematic, and the model's rows come from the loop model with its parameters from the
+step bench's block runs. A row whose runs failed the settled check is not measured, and the figures those runs
+printed are given in `signoff/pending`. `doc/datasheet.md` holds the same table with the model's parameters and the
+plots, built by `make datasheet` from that run.
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| start-up error at VIN = 0.7 V (function_tt) | +/-150 mV | -52.1 mV | tt | met |
-| start-up settling from EN (function) | 20 us | 7.43 and 11.18 us; 6.08 us unsettled at ff_hot | tt, ss_cold, ff_hot | not measured at ff_hot |
-| pumping in every decision from RUN to 0.5 V below the set point (project row) | 100 % | 100 % (ff_hot unsettled) | all | not measured at ff_hot |
-| quiescent current, VDD and VDDIO | 400 uA | 213.7 uA | tt | met |
-| ripple at 8 V | 300 mV | 133.0 mV (73.9 tt, 80.9 ss_cold); the 150 mV stretch row is met too | ff_hot | met |
-| program step 0.78 to 0.80 V | 3 us | unsettled runs settled in 0.73, 1.33 and 0.48 us; 0.98, 1.78 and 0.43 us in `make step-long` | tt, ss_cold, ff_hot | not measured |
-| re-enable after a 100 mV pull | 3 cycles | 1.24 cycles (1.23 tt, 1.20 ff_hot) | ss_cold | met |
-| set point after the 7 V trim, 5/7/9 V | +/-100 mV | untrimmed -159.0 to +127.4 mV, unsettled; trimmed -61.7 to +63.6 mV in `make trim-long`, settled in two of twelve samples | 4 samples, all corners | not measured |
-| integral-limit trips in regulation (project rows) | 0 | 0 in every run, unsettled runs included | all | met in ripple and pull; not measured in step and trim |
-| device stress through the full-scale step and an EN restart | 100 % | 102.93 % (99.90 % tt, 97.78 % ss_cold) | ff_hot | missed |
-| buffer phase margin, vtap 0.5 and 0.9 V | 55 deg | 68.6 deg | tt, vtap 0.9 | met |
-| OTA phase margin, phase 1 | 60 deg | 64.4 deg | ss_cold | met |
-| OTA phase margin, phase 2 | 60 deg | 89.7 deg | ff_hot | met |
-| bias start-up | 5 us | 0.45 us | ss_cold | met |
-| re-enable of the extracted core alone (reenable_core) | 3 cycles | 0.54, 0.57 and 0.53 cycles | tt, ss_cold, ff_hot | met (extracted) |
+| row | limit | figure | where | from | status |
+|---|---|---|---|---|---|
+| start-up error at VIN = 0.7 V (function_tt) | +/-150 mV | -52.1 mV | tt | transistors | met |
+| start-up settling from EN (function) | 20 us | not printed at ff_hot (final window unsettled) | all | transistors | not measured |
+| pumping in every decision from RUN to 0.5 V below the set point (project row) | 100 % | not printed at ff_hot | all | transistors | not measured |
+| quiescent current, VDD and VDDIO | 400 uA | 213.7 uA | tt | transistors | met |
+| ripple at 8 V | 300 mV | 133.0 mV (73.9 tt); the 150 mV stretch row is met too | ff_hot | transistors | met |
+| program step 0.78 to 0.80 V | 3 us | not printed: the first run of each corner fails the settled check | all | transistors | not measured |
+| model's program-step settling against the transistors' (model_agreement) | 20 % | not printed, as the transistors' mean has no figure | all | model and transistors | not measured |
+| full-scale step 0.5 to 0.9 V within 100 mV of 9 V (fullscale_model) | 30 us | 8.23 us (3.08 to 8.23 us, peak 9.11 to 9.32 V) | ss_cold | model | met |
+| re-enable after a 100 mV pull | 3 cycles | 1.24 cycles (1.20 to 1.24) | ss_cold | transistors | met |
+| set point after the 7 V trim, 5/7/9 V | +/-100 mV | not printed: every 2.4 us trim run fails the settled check | 4 samples, all corners | transistors | not measured |
+| integral-limit trips in regulation (project rows) | 0 | 0 in ripple and pull; not printed in step and trim | all | transistors | met in ripple and pull |
+| device stress through the full-scale step and an EN restart | 100 % | 102.93 % (97.78 % ss_cold) | ff_hot | transistors | missed |
+| buffer phase margin, vtap 0.5 and 0.9 V | 55 deg | 68.6 deg | tt, vtap 0.9 | schematic | met |
+| OTA phase margin, phase 1 | 60 deg | 64.3 deg | ss_cold | schematic | met |
+| OTA phase margin, phase 2 | 60 deg | 89.7 deg | ff_hot | schematic | met |
+| bias start-up | 5 us | 0.45 us | ss_cold | schematic | met |
+| READY testbench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | one run | RTL and model | met |
+| READY setup slack, slow and fast corners, 5 % derate | 0 ns | 9.31 and 9.77 ns | sky130hd ss -40 C 1.60 V, ff -40 C 1.95 V | routed layout | met |
+| READY hold slack, slow and fast corners, 5 % derate | 0 ns | 0.53 and 0.12 ns | as above | routed layout | met |
+| READY routed violations | 0 | 0 | one run | routed layout | met |
+| re-enable of the extracted core alone (reenable_core) | 3 cycles | 0.566 cycles (0.527 to 0.566) | ss_cold | extracted core | met |
 
-The drawn core passes DRC (KLayout and Magic, 0 errors) and LVS at 15,629 um2, LVS catches its planted layout fault,
-and `signoff/core.toml` signs off (SIGNOFF PASS). The model, READY and its flow are not built, so their rows are not
-measured. The verdict of `signoff/sprig.toml` in that run was SIGNOFF OPEN, with every unmet item listed in
-`signoff/pending`.
+The drawn core passes DRC and LVS, and `signoff/core.toml` signs off (SIGNOFF PASS). The verdict of
+`signoff/sprig.toml` was SIGNOFF OPEN, with every unmet item listed in `signoff/pending`. All four planted faults are
+caught: the swapped OTA load switch (ota_pm_phase1), the crossed decision inputs of the layout (LVS), the transposed
+divider resistor that the block runs carry into the model (fullscale_model), and READY's late idle stop
+(ready_bench).
 
 The set-point and program-step rows, and start-up at ff_hot, are not measured because their runs fail the settled
 check: the pump's limit cycle does not repeat within 1.25 us, and the windows that hold its partial-period error
-under 2 mV are longer than the runs that the CPU budget allows (`doc/design_notes.md`, limit cycle and time step).
-`make trim-long` and `make step-long` run the same benches with 5 us and 9.8 us runs at a 0.25 ns step cap outside
-CI, and their figures, settled or not, are recorded in `doc/design_notes.md` (long runs). The CPU total of that two-core run, 9,406 s, is over the 9,000 s budget.
+under 2 mV are longer than the runs that the budget allows (`doc/design_notes.md`, limit cycle and time step). The
+model's own limit cycle wanders in the same way. `make trim-long` and `make step-long` run the same benches with
+longer runs at a 0.25 ns step cap outside CI, and their figures, settled or not, are recorded in
+`doc/design_notes.md` (long runs, and the model against the transistors). The run printed 277.2 simulated
+microseconds in all, the block runs and the 0.25 ns runs counted like the rest, and no two-core `.ci/run` was
+recorded for this commit.
 
 ## Setting up
 

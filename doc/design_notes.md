@@ -670,6 +670,17 @@ A `.ci/run` on a clean clone of commit 67103de (2026-12-21, eight cores shared w
 CPU seconds for the whole circuit's benches, 41 to 55 CPU s a simulated microsecond. Its deck benches were voided by an
 `.ic` warning (Benches and simulation) but simulated in full. The last `.ci/run` under `taskset -c 0,1` on a clean clone of commit b4aeec0 (2026-12-21, two cores, the other six running `make trim-long` and `make step-long`) took 9,406 CPU seconds and 83 minutes of wall time: startup 1,767, stress 2,284, ripple 1,574, pull 1,064, step 1,425, trim 1,143, the block benches 43 and the core's configuration 107. That is over the 9,000 s budget.
 
+The model, its block runs, READY's bench and flow and the two planted faults that came with them were then added.
+The trim and step decks now set one ngspice thread, as the deck benches do through the configuration. A `.ci/run`
+on a clean clone of commit e283924 (2026-12-21, eight cores, nothing else running) took 7,127 CPU seconds and 1,574
+s of wall time: start-up 1,234, stress 1,326, step 1,317 (the block runs 4.52 us and 114 to 164 CPU seconds a
+corner), ripple 933, pull 616, trim 600, the flow 78 (wall clock), the other block benches under 40, the core's
+configuration 48, and the planted faults' reruns 940, of which the divider fault's step bench at three corners took
+925. The whole-circuit runs cost 19 to 33 CPU seconds a simulated microsecond there, against 27 to 52 in the
+two-core run before, with the machine otherwise idle. `.ci/run` now also counts the faults' reruns and prints the
+simulated microseconds: 277.2 in all, the block runs and the 0.25 ns runs counted like the rest. No two-core run
+was recorded for this commit.
+
 ## Crossings
 
 The sign-off corners pair the slow process with the lowest supplies and the fast process with the highest. The
