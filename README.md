@@ -108,6 +108,21 @@ longer runs at a 0.25 ns step cap outside CI, and their figures, settled or not,
 microseconds in all, the block runs and the 0.25 ns runs counted like the rest, and no two-core `.ci/run` was
 recorded for this commit.
 
+## Open items
+
+`signoff/pending` holds every item that is not met, with its figures and reason. At this commit they are:
+
+| item | state |
+|---|---|
+| setpoint_5v, setpoint_7v, setpoint_9v, trips_trim | not measured: the 2.4 us trim runs fail the settled check; `make trim-long` gave trimmed errors of -61.7 to +63.6 mV |
+| program_step, trips_step | not measured: a step run at each corner fails the settled check; `make step-long` gave worst settling of 0.98, 1.78 and 0.43 us |
+| model_agreement | not measured, as the transistors' mean of four instants has no figure; against `make step-long` the model's means differ by 58, 19.9 and 59 % |
+| function, startup_pumping | not measured at ff_hot, where the start-up run's final window fails the settled check |
+| stress | 102.93 % at ff_hot, in the first 1.3 ns from an operating point that leaves the limit latches half set |
+| offset-bench | the charge balance's offset at VFB is over its 3 mV budget, and no row holds it |
+| crossings-ota | the OTA's phase 2 crossover and current miss their budgets at some crossings |
+| ci-time | no two-core run recorded for this commit, and about 297 weighted simulated microseconds against 280 |
+
 ## Setting up
 
 Two commands do all the set-up on a fresh machine with the SKY130 PDK in `$PDK_ROOT`, ngspice and Python 3:
