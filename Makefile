@@ -37,11 +37,12 @@ flow:
 	mkdir -p build/flow
 	SIGNOFF_DIR=$(CURDIR)/build/flow bash flow/run.sh
 
-# the datasheet from the last signoff run, with the output noise estimate from a .noise run at tt
+# the datasheet from the last signoff run, with the output noise estimate from a .noise run at tt, and the trimmed
+# set point of the last make trim-long where the signoff run has none
 datasheet:
 	python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 	signoff sim benches/noise.toml noise --corner tt --out build/noise
-	python3 -m sprig.datasheet build/signoff/sprig build/noise doc
+	python3 -m sprig.datasheet build/signoff/sprig build/noise doc $(wildcard build/trim-long)
 
 # the absolute maximum VIN at every corner, outside CI
 stress-092: $(GDS)
@@ -50,7 +51,9 @@ stress-092: $(GDS)
 # the trim and step benches with runs long enough to settle, at a 0.25 ns step cap and every run simulated, outside CI
 JOBS ?= 6
 trim-long: $(GDS)
-	SPRIG_LONG_RUNS=1 signoff sim $(CONFIG) trim -j $(JOBS) --out build/trim-long
+	SPRIG_LONG_RUNS=1 signoff sim $(CONFIG) trim -j $(JOBS) --out build/trim-long; status=$$?; \
+	echo "make trim-long on commit $$(git rev-parse --short HEAD) on $$(date -u +%F)" > build/trim-long/run.txt; \
+	exit $$status
 
 step-long: $(GDS)
 	SPRIG_LONG_RUNS=1 signoff sim $(CONFIG) step -j $(JOBS) --out build/step-long

@@ -1,8 +1,9 @@
 """Writes doc/datasheet.md and its plots from one signoff run, a .noise run and the drawn core's picture.
 
-Run as `python3 -m sprig.datasheet SIGNOFF_FOLDER NOISE_FOLDER DOC_FOLDER`, where SIGNOFF_FOLDER is the out folder of
+Run as `python3 -m sprig.datasheet SIGNOFF_FOLDER NOISE_FOLDER DOC_FOLDER [TRIM_LONG_FOLDER]`, where SIGNOFF_FOLDER is the out folder of
 `signoff run signoff/sprig.toml` (holding spec/table.md, spec/values.csv and the run folders) and run.txt, the line
-that names that run, which .ci/run writes beside it. The open items come from signoff/pending as it stands.
+that names that run, which .ci/run writes beside it. The open items come from signoff/pending as it stands. Where the signoff run
+measured no trimmed set point, the set-point plot comes from a make trim-long folder, if one is given.
 """
 
 import csv
@@ -149,26 +150,41 @@ def plot_step(spec, target, run):
     finish(figure, axis, target, f"{run}, step bench, {EXTRACTED} and model")
 
 
-def plot_setpoint(values, target, run):
+def signoff_setpoints(values):
+    """[(corner, volts, error in mV, unsettled)] of the set-point rows of a signoff run."""
+    return [(corner, int(row[9]), value, False) for row, where, value in values
+            if re.fullmatch(r"setpoint_[579]v", row) for corner in CORNERS if where.startswith(corner)]
+
+
+def trim_setpoints(folder):
+    """[(corner, volts, error in mV, unsettled)] printed by the trim bench runs of a make trim-long folder."""
+    found = []
+    for log in sorted(Path(folder).glob("spec/trim/*/command.log")):
+        corner = log.parent.name.split("_sample_")[0]
+        for mark, volts, value in re.findall(r"(?m)^(\* unsettled run: )?err([579])_mv = ([-+0-9.eE]+)\s*$",
+                                             log.read_text(errors="replace")):
+            found.append((corner, int(volts), float(value), bool(mark)))
+    if not found:
+        raise DatasheetError(f"{folder} holds no trim bench figures")
+    return found
+
+
+def plot_setpoint(points, target, caption):
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    drawn = 0
-    for volts, marker in ((5, "o"), (7, "s"), (9, "^")):
-        chosen = [(where, value) for row, where, value in values if row == f"setpoint_{volts}v"]
+    for volts, colour in ((5, "C0"), (7, "C1"), (9, "C2")):
         for index, corner in enumerate(CORNERS):
-            points = [value for where, value in chosen if where.startswith(corner)]
-            axis.plot(np.full(len(points), 3 * index + (volts - 7) / 4), points, marker, color=f"C{volts // 3}",
-                      label=f"{volts} V" if index == 0 else None)
-            drawn += len(points)
-    if not drawn:
-        plt.close(figure)
-        return False
+            for unsettled in (False, True):
+                chosen = [value for place, level, value, mark in points
+                          if place == corner and level == volts and mark == unsettled]
+                axis.plot(np.full(len(chosen), 3 * index + (volts - 7) / 4), chosen, "o", color=colour,
+                          markerfacecolor="none" if unsettled else colour,
+                          label=f"{volts} V" if index == 0 and not unsettled else None)
     axis.axhline(100, color="0.5", linewidth=0.8)
     axis.axhline(-100, color="0.5", linewidth=0.8)
     axis.set_xticks([0, 3, 6], CORNERS)
     axis.set(ylabel="error after trim (mV)", title="Set point after the 7 V, 27 C trim, four samples a corner")
     axis.legend(fontsize=8)
-    finish(figure, axis, target, f"{run}, trim bench, {EXTRACTED}")
-    return True
+    finish(figure, axis, target, caption)
 
 
 def finish(figure, axis, target, caption):
@@ -268,8 +284,8 @@ def text(run, table, values, noise, plots, pending, step):
         "| VDDIO, VDDP | 3.6 V |",
         "",
         "Nothing on the die stops the pump at a fixed voltage, because the design holds no voltage reference. At VIN =",
-        "0.92 V the junctions of the pump reach their 10.5 V rating (the stress bench at VIN = 0.92 V, recorded in the",
-        "design notes), so 0.92 V is the absolute maximum. An open divider is an unprotected failure: the loop then sees",
+        "0.92 V the junctions of the pump reach their 10.5 V rating (`make stress-092` on an earlier commit, recorded",
+        "in the design notes), so 0.92 V is the absolute maximum. An open divider is an unprotected failure: the loop then sees",
         "no feedback and the pump runs to its open-circuit voltage, which exceeds every device rating.",
         "",
         "## Operating conditions",
@@ -339,19 +355,28 @@ def text(run, table, values, noise, plots, pending, step):
     for name, caption in plots:
         lines += [f"![{caption}]({name})", ""] if name else []
         lines += [caption, ""]
-    lines += ["## Open items", "", "The design's pending list at the time of the run:", "", "```", pending.strip(),
+    lines += ["## Open items", "", "The design's pending list (`signoff/pending`) when this page was built:", "", "```", pending.strip(),
               "```", ""]
     return "\n".join(lines)
 
 
+def read_run(folder):
+    """The line that names the run of a folder, written beside it by .ci/run or make trim-long."""
+    try:
+        return (Path(folder) / "run.txt").read_text().strip()
+    except OSError as error:
+        raise DatasheetError(f"{error.filename}: {error.strerror}") from None
+
+
 def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: python3 -m sprig.datasheet SIGNOFF_FOLDER NOISE_FOLDER DOC_FOLDER")
-    signoff, noise_folder, doc = map(Path, argv)
+    if len(argv) not in (3, 4):
+        sys.exit("usage: python3 -m sprig.datasheet SIGNOFF_FOLDER NOISE_FOLDER DOC_FOLDER [TRIM_LONG_FOLDER]")
+    signoff, noise_folder, doc = map(Path, argv[:3])
+    trim_folder = Path(argv[3]) if len(argv) == 4 else None
     spec = signoff / "spec"
     try:
+        run = read_run(signoff)
         try:
-            run = (signoff / "run.txt").read_text().strip()
             pending = PENDING.read_text()
         except OSError as error:
             raise DatasheetError(f"{error.filename}: {error.strerror}") from None
@@ -370,8 +395,18 @@ def main(argv):
                                              f"instants ({run}, {EXTRACTED}; the model with its parameters from the "
                                              "same bench's block runs). Where a run fails the settled check, as in "
                                              "this run, the program_step row takes no figure from it."))
-        if plot_setpoint(values, doc / "datasheet_setpoint.png", run):
+        points = signoff_setpoints(values)
+        if points:
+            plot_setpoint(points, doc / "datasheet_setpoint.png", f"{run}, trim bench, {EXTRACTED}")
             plots.append(("datasheet_setpoint.png", f"Set point after trim ({run}, {EXTRACTED})."))
+        elif trim_folder is not None:
+            made = read_run(trim_folder)
+            plot_setpoint(trim_setpoints(trim_folder), doc / "datasheet_setpoint.png",
+                          f"{made}, trim bench, 5 us runs at 0.25 ns, {EXTRACTED}")
+            plots.append(("datasheet_setpoint.png", f"Set point after trim, from {made} (5 us runs at a 0.25 ns step "
+                                                     f"cap, {EXTRACTED}), because {run} measured no trimmed set "
+                                                     "point. Open markers come from runs that failed the settled "
+                                                     "check, so no row takes them."))
         else:
             plots.append(("", f"The set point after trim is not drawn, because {run} measured no trimmed set point."))
         plots.append(("sprig_core_layout.png", "The drawn core, sprig_core (make layout)."))

@@ -103,3 +103,35 @@ def test_a_run_without_its_name_fails(case, monkeypatch):
     monkeypatch.setattr(datasheet, "PENDING", case / "signoff" / "run.txt")
     with pytest.raises(SystemExit):
         datasheet.main([str(folder) for folder in folders])
+
+
+def test_the_set_point_comes_from_a_long_trim_run_where_the_signoff_run_has_none(case, monkeypatch):
+    folders = signoff_run(case)
+    (case / "signoff" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    (case / "signoff" / "pending").write_text("sprig:spec:setpoint_5v  not measured\n")
+    monkeypatch.setattr(datasheet, "PENDING", case / "signoff" / "pending")
+    trim = case / "trim-long"
+    for place, text in (("tt_sample_1", "err5_mv = -13.2\n* unsettled run: err9_mv = 22.7\n"),
+                        ("ss_cold_sample_3", "err7_mv = 14.7\n")):
+        (trim / "spec" / "trim" / place).mkdir(parents=True)
+        (trim / "spec" / "trim" / place / "command.log").write_text(text)
+    assert sorted(datasheet.trim_setpoints(trim)) == [("ss_cold", 7, 14.7, False), ("tt", 5, -13.2, False),
+                                                      ("tt", 9, 22.7, True)]
+    with pytest.raises(SystemExit):
+        datasheet.main([str(folder) for folder in folders] + [str(trim)])
+    (trim / "run.txt").write_text("make trim-long on commit abc1234 on 2026-12-21")
+    datasheet.main([str(folder) for folder in folders] + [str(trim)])
+    text = (case / "doc" / "datasheet.md").read_text()
+    assert "from make trim-long on commit abc1234 on 2026-12-21" in text
+    assert (case / "doc" / "datasheet_setpoint.png").stat().st_size > 1000
+
+
+def test_set_points_of_a_signoff_run_by_corner():
+    values = [("setpoint_5v", "tt sample 1", -13.2), ("setpoint_9v_stretch", "tt sample 1", 3.0),
+              ("setpoint_9v", "ff_hot sample 4", -61.7), ("ripple", "tt", 133.0)]
+    assert datasheet.signoff_setpoints(values) == [("tt", 5, -13.2, False), ("ff_hot", 9, -61.7, False)]
+
+
+def test_a_long_trim_folder_without_figures_fails(case):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.trim_setpoints(case)

@@ -60,8 +60,9 @@ LVS of READY is not run, because the stock flow's LVS target fails as installed.
 
 ## Results
 
-The figures below come from one `.ci/run` of a clean clone of commit e283924 on eight cores (`signoff run
-signoff/core.toml` and `signoff run signoff/sprig.toml`, 2026-12-21, 7,127 CPU seconds and 26 minutes), at the
+The figures below come from one `.ci/run` of a clean clone of commit 4238e4b under `taskset -c 0,1` (two cores,
+`signoff run signoff/core.toml` and `signoff run signoff/sprig.toml`, 2026-12-21, 7,168 CPU seconds and 71
+minutes; a run of commit e283924 on eight cores gave the same table in 26 minutes), at the
 corners tt (27 C, 1.8/3.3 V), ss_cold (-30 C, 1.62/3.0 V, res and cap low) and ff_hot (100 C, 1.98/3.6 V, res and
 cap high). Every whole-circuit bench simulates the extracted layout of `sprig_core` with the schematics of the other
 blocks, the block benches are schematic, and the model's rows come from the loop model with its parameters from the
@@ -105,8 +106,8 @@ under 2 mV are longer than the runs that the budget allows (`doc/design_notes.md
 model's own limit cycle wanders in the same way. `make trim-long` and `make step-long` run the same benches with
 longer runs at a 0.25 ns step cap outside CI, and their figures, settled or not, are recorded in
 `doc/design_notes.md` (long runs, and the model against the transistors). The run printed 277.2 simulated
-microseconds in all, the block runs and the 0.25 ns runs counted like the rest, and no two-core `.ci/run` was
-recorded for this commit.
+microseconds in all, the block runs and the 0.25 ns runs counted like the rest, which is about 297 when a 0.25 ns
+microsecond counts 1.4, over the 280 of the budget.
 
 ## Open items
 
@@ -121,7 +122,7 @@ recorded for this commit.
 | stress | 102.93 % at ff_hot, in the first 1.3 ns from an operating point that leaves the limit latches half set |
 | offset-bench | the charge balance's offset at VFB is over its 3 mV budget, and no row holds it |
 | crossings-ota | the OTA's phase 2 crossover and current miss their budgets at some crossings |
-| ci-time | no two-core run recorded for this commit, and about 297 weighted simulated microseconds against 280 |
+| ci-time | about 297 weighted simulated microseconds against 280; the two-core run took 71 minutes, within its 100 |
 
 ## Setting up
 

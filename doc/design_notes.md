@@ -395,7 +395,9 @@ runs, and the runs that failed the settled check):
 | ff_hot, 3 | -115.3 | 12 | -50.5 | -17.9 | +18.6 | 0 | check9, trim7 |
 | ff_hot, 4 | +105.8 | 4 | +9.7 | -28.0 | -61.7 | 0 | none |
 
-Every trimmed error lies within the +/-100 mV rows, from -61.7 to +63.6 mV, and the +/-50 mV stretch rows are missed
+`make trim-long` on commit 4238e4b (2026-12-21, with the trim decks at one ngspice thread) gave the same figures,
+sample by sample, and the same two samples settled in all four runs; the datasheet's set-point plot is drawn from
+it. Every trimmed error lies within the +/-100 mV rows, from -61.7 to +63.6 mV, and the +/-50 mV stretch rows are missed
 at 9 V in four samples, at 5 V in one sample each at ss_cold and ff_hot, and at 7 V in one at ss_cold, where the
 drift from 27 C adds to the offset left after a ratio trim.
 Only two samples (ss_cold 4 and ff_hot 4) had all four runs settled, so the rows stay unmeasured. The one limit trip
@@ -500,7 +502,10 @@ runs of the committed model on the parameters of the long step runs below).
 The model's limit cycle wanders as the circuit's does. A 60 us run at 7.8 V with the nominal parameters gave 2 us
 means from +4 to +11 mV above 7.8 V with no trend, and its step runs, as long as the transistors', failed the
 settled check on their partial-period bound (2.3 to 2.9 mV). The model's step runs therefore start 4 us (80 clock
-periods) earlier and run 12 us after the step, at the same clock phase as the transistors' steps.
+periods) earlier and run 12 us after the step, at the same clock phase as the transistors' steps. In the CI run of
+commit e283924 they passed the check at ss_cold and still failed it at tt and ff_hot (partial-period bounds of 2.2
+to 2.6 mV, and at tt a final window whose halves differed by 6.8 mV), so the model's program-step figures there
+are printed as comments, as the transistors' are.
 
 ### Model against the transistors on the program step
 
@@ -678,8 +683,12 @@ corner), ripple 933, pull 616, trim 600, the flow 78 (wall clock), the other blo
 configuration 48, and the planted faults' reruns 940, of which the divider fault's step bench at three corners took
 925. The whole-circuit runs cost 19 to 33 CPU seconds a simulated microsecond there, against 27 to 52 in the
 two-core run before, with the machine otherwise idle. `.ci/run` now also counts the faults' reruns and prints the
-simulated microseconds: 277.2 in all, the block runs and the 0.25 ns runs counted like the rest. No two-core run
-was recorded for this commit.
+simulated microseconds: 277.2 in all, the block runs and the 0.25 ns runs counted like the rest. A `.ci/run` under
+`taskset -c 0,1` on a clean clone of commit 4238e4b (which differs from e283924 only in its documents and the step
+bench's unused list of instants; `make trim-long` ran on the other six cores for its first 25 minutes) took 7,168
+CPU seconds and 4,252 s (71 minutes) of wall time, with the same table of figures: start-up 1,070, stress 1,186,
+step 1,373, ripple 987, pull 596, trim 697, the flow 76, the core's configuration 70, and the faults' reruns 1,078,
+the divider fault's step bench alone 1,048 on one core for 15 minutes at the end.
 
 ## Crossings
 
