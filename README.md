@@ -123,6 +123,7 @@ microsecond counts 1.4, over the 280 of the budget.
 | offset-bench | the charge balance's offset at VFB is over its 3 mV budget, and no row holds it |
 | crossings-ota | the OTA's phase 2 crossover and current miss their budgets at some crossings |
 | ci-time | about 297 weighted simulated microseconds against 280; the two-core run took 71 minutes, within its 100 |
+| ready-coverage | READY's testbench has no case with the 16th idle cycle in a frame's last cycle |
 
 ## Setting up
 

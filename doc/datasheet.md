@@ -185,5 +185,6 @@ sprig:spec:stress  102.93 % at ff_hot, 99.90 % at tt and 97.78 % at ss_cold (ext
 sprig:spec:model_agreement  not measured: the transistors' mean of four step instants exists only where all four runs pass the settled check, and in the signoff run the first run of each corner fails it (see program_step); in make step-long every transistor run failed it, and the means there (0.695, 1.516 and 0.293 us at tt, ss_cold and ff_hot) and the model's (0.294, 1.215 and 0.121 us) differ by 58, 19.9 and 59 % against the row's 20 %; three model changes are recorded in doc/design_notes.md (model against the transistors), and the overshoot tails that set the figure sit at the 30 mV band on both
 offset-bench  no row holds the charge balance's offset at VFB to its 3 mV budget; the scint bench gave -2.64 mV mean and 4.13 mV sigma over 20 mismatch samples at tt (make error-budget, schematic), so the budget is not met; the step bench's core block run gives 6.1, 5.5 and 5.2 mV at tt, ss_cold and ff_hot on the extracted core without mismatch
 crossings-ota  the OTA's phase 2 crossover is 28.3 to 38.2 MHz against its 50 MHz budget at ff_hot_lv, ss_cold_rc_high, tt and ff_hot, and it draws 94.7 uA against 80 uA at ff_hot_rc_low (make crossings and scratch runs, schematic); not mended
-ci-time  no two-core .ci/run was recorded for the model, READY and flow commits; the last .ci/run on a clean clone (commit e283924, eight cores) took 7,127 CPU seconds and 26 minutes, and printed 277.2 simulated microseconds with the 0.25 ns ripple and pull runs and the block runs counted like the rest, which weighted by cost (1.4 a microsecond at 0.25 ns) is about 297 against the 280 of the budget; the planted divider fault reruns the step bench at every corner (925 CPU seconds, 37 microseconds); the last two-core run (commit b4aeec0) took 83 minutes; three attempts at the earlier CPU-second budget are recorded in doc/design_notes.md (run time)
+ci-time  the simulated microseconds are over the budget: the last .ci/run on a clean clone (commit 4238e4b, taskset -c 0,1, 71 minutes and 7,168 CPU seconds, within the 100 minutes of a two-core run) printed 277.2 simulated microseconds with the 0.25 ns ripple and pull runs and the block runs counted like the rest, which weighted by cost (1.4 a microsecond at 0.25 ns) is about 297 against the 280 of the budget; the planted divider fault reruns the step bench at every corner (1,048 CPU seconds, 37 microseconds); three attempts at the earlier CPU-second budget are recorded in doc/design_notes.md (run time)
+ready-coverage  READY's testbench does not catch the frame test without its idle-stop term (a mutant tried on a copy), because the model never puts the 16th idle cycle in a frame's last cycle; no case forces it
 ```
