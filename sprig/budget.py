@@ -4,12 +4,13 @@ Run as `python3 -m sprig.budget` (make error-budget). Each term is printed in mV
 and their sum against the +/-100 mV limit of the set-point rows. A run that fails or prints no figure stops it.
 """
 
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from . import post
 
 CONFIG = "signoff/sprig.toml"
 OUT = Path("build/budget")
@@ -18,7 +19,6 @@ SAMPLES = 20
 SETPOINT = 9.0
 TRIMMED = 7.0
 CORNERS = ("tt", "ss_cold", "ff_hot")
-FIGURE = re.compile(r"(?m)^\s*(\*\s*unsettled run:\s*)?([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class BudgetError(Exception):
@@ -34,10 +34,9 @@ def simulate(bench, name, *options):
     subprocess.run(["signoff", "sim", CONFIG, bench, "--out", str(out), *options], capture_output=True, text=True)
     runs, unsettled = {}, False
     for folder in sorted((out / "spec" / bench).glob("*")):
-        text = "".join(log.read_text(errors="replace") for log in sorted(folder.glob("*.log")))
-        found = FIGURE.findall(text)
-        unsettled |= any(mark for mark, _, _ in found)
-        runs[folder.name] = {key: float(value) for _, key, value in found}
+        found = post.printed(folder)
+        unsettled |= any(mark for _, mark in found.values())
+        runs[folder.name] = {key: value for key, (value, _) in found.items()}
     if not runs:
         raise BudgetError(f"signoff sim {bench} left no run folder in {out}")
     return runs, unsettled

@@ -18,7 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import measure, model, raw  # noqa: E402
+from . import measure, model, post, raw  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 PENDING = Path("signoff/pending")
@@ -88,9 +88,7 @@ def read_values(path):
 
 def read_noise(folder):
     """{figure: value} printed by the noise bench's tt run."""
-    logs = sorted(Path(folder).glob("spec/noise/tt/*.log"))
-    text = "".join(log.read_text(errors="replace") for log in logs)
-    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", text)}
+    found = {name: value for name, (value, _) in post.printed(Path(folder) / "spec" / "noise" / "tt").items()}
     if missing := [name for name in NOISE if name not in found]:
         raise DatasheetError(f"the noise run in {folder} printed no {', '.join(missing)}")
     return found
@@ -159,11 +157,10 @@ def signoff_setpoints(values):
 def trim_setpoints(folder):
     """[(corner, volts, error in mV, unsettled)] printed by the trim bench runs of a make trim-long folder."""
     found = []
-    for log in sorted(Path(folder).glob("spec/trim/*/command.log")):
-        corner = log.parent.name.split("_sample_")[0]
-        for mark, volts, value in re.findall(r"(?m)^(\* unsettled run: )?err([579])_mv = ([-+0-9.eE]+)\s*$",
-                                             log.read_text(errors="replace")):
-            found.append((corner, int(volts), float(value), bool(mark)))
+    for place in sorted(Path(folder).glob("spec/trim/*/")):
+        corner = place.name.split("_sample_")[0]
+        figures = post.printed(place)
+        found += [(corner, volts, *figures[f"err{volts}_mv"]) for volts in (5, 7, 9) if f"err{volts}_mv" in figures]
     if not found:
         raise DatasheetError(f"{folder} holds no trim bench figures")
     return found
@@ -208,10 +205,7 @@ def read_step(spec):
     figure printed as a comment because its run failed a settled check."""
     found = {}
     for corner in CORNERS:
-        logs = sorted((spec / "step" / corner).glob("*.log"))
-        printed = "".join(log.read_text(errors="replace") for log in logs)
-        found[corner] = {name: (float(value), bool(mark)) for mark, name, value in
-                         re.findall(r"(?m)^(\* unsettled run: )?(\w+) = ([-+0-9.eE]+)\s*$", printed)}
+        found[corner] = post.printed(spec / "step" / corner)
         if "block_voc_v" not in found[corner]:
             raise DatasheetError(f"the step bench printed no block figures at {corner}")
     return found

@@ -6,12 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, trim
+from . import blocks, measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "sprig_model.sv", ROOT / "model" / "sprig_model_run.sv"]
-NAMES = ("VOC", "ROUT", "VOCIDLE", "ROUTIDLE", "TPACKET", "RATIO", "FBOFFSET", "RDIV", "TAUFB", "KI", "KP", "OFFSET", "VTH", "LIMH", "LIML",
-         "BLEED", "DELAY")
 LOGIC_HIGH = 1.8
 FULLSCALE = (0.5, 0.9)
 FULLSCALE_BAND = 0.1
@@ -30,7 +28,8 @@ class ModelError(Exception):
 def trip_cycles(w):
     """Clock cycles in which the integral limit held the state."""
     high = w["trip"] > LOGIC_HIGH / 2
-    return len(np.unique(np.floor((w["time"][high] - 24e-9) / 50e-9)))
+    # the run top's clock rises at 25 ns, and a trip is set at a rising edge and held for its cycle
+    return len(np.unique(np.floor((w["time"][high] - 24e-9) / measure.CLOCK_PERIOD)))
 
 
 def build(folder):
@@ -76,7 +75,7 @@ def run(program, folder, name, parameters, vin0, vin1=None, step=1.0, stop=10e-6
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     vout0, state0 = start or settled_state(parameters, vin0)
-    given = {**{key: parameters[key] for key in NAMES}, "VOUT0": vout0, "UI0": state0, "CL": LOAD_CAPACITANCE,
+    given = {**{key: parameters[key] for key in blocks.KEYS}, "VOUT0": vout0, "UI0": state0, "CL": LOAD_CAPACITANCE,
              "IL": LOAD_CURRENT, "VIN0": vin0, "VIN1": vin0 if vin1 is None else vin1, "TSTEP": step,
              "TSTOP": stop}
     arguments = [f"+{key}={value:.9g}" for key, value in given.items()] + ["+TRACE=model.trace"]
@@ -114,9 +113,10 @@ def fullscale(program, folder, parameters, check):
     w = run(program, folder, "fullscale", parameters, low, high, FULLSCALE_START, FULLSCALE_START + FULLSCALE_AFTER)
     t, vout = w["time"], w["v(vout)"]
     rises = measure.edges(t, w["v(pen)"])
+    peak = float(vout[t >= FULLSCALE_START].max())
     if len(rises[rises > FULLSCALE_START]) < 2:
-        check(fail, f"the output reached only {vout.max():.3f} V, and PEN stopped rising")
-        return None, float(vout[t >= FULLSCALE_START].max())
+        check(fail, f"the output reached only {peak:.3f} V, and PEN stopped rising", where="model fullscale: ")
+        return None, peak
     settle = check(measure.settle_time, t, vout, rises, FULLSCALE_START, 10 * high, FULLSCALE_BAND,
                    where="model fullscale: ")
-    return settle, float(vout[t >= FULLSCALE_START].max())
+    return settle, peak

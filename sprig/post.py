@@ -6,6 +6,7 @@ or broken waveform.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -20,6 +21,7 @@ PULL_DEPTH = 0.1
 RIPPLE_WINDOW = 2e-6
 STEP_FINAL_DELAY = 3.5e-6
 LIMITS = ("v(xtop.xcore.limh)", "v(xtop.xcore.liml)")
+PRINTED = re.compile(r"(?m)^\s*(\*\s*unsettled run:\s*)?([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class Run:
@@ -144,6 +146,13 @@ def pull(folder, run):
 
 def stress_figures(folder, run):
     run.figures |= stress.post(folder)
+
+
+def printed(folder):
+    """{figure: (value, unsettled)} that the logs in folder print as report() writes them, unsettled where a figure
+    stands as a comment because its run failed a settled check."""
+    text = "".join(log.read_text(errors="replace") for log in sorted(Path(folder).glob("*.log")))
+    return {name: (float(value), bool(mark)) for mark, name, value in PRINTED.findall(text)}
 
 
 def report(bench, figures, doubts, fail=True):

@@ -8,9 +8,7 @@ own 7 V trim. With SPRIG_LONG_RUNS=1 (make step-long, outside CI) each step come
 trim bench's long step cap, and all four transistor runs are simulated.
 """
 
-import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -70,18 +68,20 @@ def model_steps(program, folder, parameters, instants, run):
 
 def table(folder):
     """The model's figures beside the transistors', from the log of one step bench run in folder."""
-    logs = sorted(Path(folder).glob("*.log"))
-    text = "".join(log.read_text(errors="replace") for log in logs)
-    found = dict(re.findall(r"(?m)^(?:\* unsettled run: )?(\w+) = ([-+0-9.eE]+)\s*$", text))
+    found = post.printed(folder)
     if not found:
         sys.exit(f"step: no figures in the logs of {folder}")
+
+    def shown(name):
+        return f"{found[name][0]:.6g}" + "*" * found[name][1] if name in found else "-"
+
     lines = [f"{'figure':<28} {'transistors':>12} {'model':>12}"]
     for name in [f"settle{index}_us" for index in range(4)] + ["mean_settle_us", "settle_us", "limit_trips"]:
-        lines.append(f"{name:<28} {found.get(name, '-'):>12} {found.get('model_' + name, '-'):>12}")
+        lines.append(f"{name:<28} {shown(name):>12} {shown('model_' + name):>12}")
     for name in ("model_error_pct", "model_fullscale_us", "model_fullscale_peak_v", "model_untrimmed7_mv", "model_code"):
-        lines.append(f"{name:<28} {'':>12} {found.get(name, '-'):>12}")
-    if "* unsettled" in text:
-        lines.append("runs marked unsettled in the log print their figures as comments, which the row does not take")
+        lines.append(f"{name:<28} {'':>12} {shown(name):>12}")
+    if any(mark for _, mark in found.values()):
+        lines.append("* from runs that failed the settled check, printed as comments, which no row takes")
     return "\n".join(lines)
 
 
