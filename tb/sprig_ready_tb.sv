@@ -10,22 +10,39 @@ module sprig_ready_tb;
     localparam logic [4:0] NOMINAL = 5'd16;
     localparam logic [4:0] LOWERED = 5'd6;
     localparam int HOLD = 16;
+    localparam logic [4:0] DIRECTED = 5'd12;
+    localparam int SYNC = 2;
+    localparam int BURST = 14;
 
     // EN starts unknown and falls at 1 ns, so its falling edge clears READY before the first check
     logic clk = 1'b0, en;
     real vin = 0.9;
-    logic pen, trip;
+    logic pen_loop, trip;
     real vout, vfb, ui;
     logic [4:0] dmax = NOMINAL;
     logic ready;
 
-    sprig_model loop (.clk, .en, .vin, .pen, .trip, .vout, .vfb, .ui);
+    // PEN comes from the loop model, or in the directed cases from pen_set
+    logic directed = 1'b0, pen_set = 1'b0;
+    wire pen = directed ? pen_set : pen_loop;
+
+    sprig_model loop (.clk, .en, .vin, .pen(pen_loop), .trip, .vout, .vfb, .ui);
     sprig_ready dut (.clk, .en, .pen, .dmax, .ready);
 
     initial begin
         #(PERIOD / 2) clk = 1'b1;
         forever #(PERIOD / 2) clk = ~clk;
     end
+
+    // directed PEN, set 4 ns after each rising edge: high one cycle in three, or in each cycle of a burst
+    integer step = 0, burst = 0;
+
+    always @(posedge clk)
+        if (directed) begin
+            pen_set <= #4 burst > 0 || step % 3 == 0;
+            if (burst > 0) burst--;
+            step++;
+        end
 
     integer failures = 0, cases = 0;
     string name = "reset";
@@ -167,7 +184,7 @@ module sprig_ready_tb;
     // low from first, rising at rise and high to last
     task automatic expect_rise(input integer first, input integer rise, input integer last, input string what);
         if (rise < 0 || rise > last) begin
-            fail(times[last], what, "two good frames", "none");
+            fail(times[last], what, "a rise", "none");
             return;
         end
         expect_level(first, rise - 1, 1'b0, {"low until ", what});
@@ -186,6 +203,14 @@ module sprig_ready_tb;
             #2;
         end while (slot != s);
         @(posedge clk);
+    endtask
+
+    // after the falling edge that takes the sample before slot s, before the rising edge that starts slot s
+    task automatic until_slot(input integer s);
+        do begin
+            @(negedge clk);
+            #2;
+        end while (slot != s);
     endtask
 
     integer mark, last, rise, stop, resume, over, full, lowered;
@@ -288,6 +313,36 @@ module sprig_ready_tb;
                      rise < 0 ? string'("none") : $sformatf("at %0.1f ns", times[rise]));
             expect_rise(over, rise, last, "the second whole frame after the raise");
         end
+
+        // directed PEN, one cycle in three from EN's rise, under DMAX = 12
+        name = "directed start";
+        cases++;
+        @(posedge clk) #12 en = 1'b0;
+        directed = 1'b1;
+        dmax = DIRECTED;
+        cycles(2 * FRAME);
+        step = 0;
+        en = 1'b1;
+        mark = sample + 1;
+        cycles(3 * FRAME);
+        last = sample;
+        expect_level(mark + SYNC + FRAME - 1, last, 1'b1, "high within 32 cycles of EN's release by the synchroniser");
+
+        // a burst of 14 enabled cycles in a row from slot 10 takes a frame over DMAX = 12
+        name = "directed burst";
+        cases++;
+        until_slot(10);
+        burst = BURST;
+        mark = sample + 1;
+        cycles(4 * FRAME);
+        last = sample;
+        over = first_over(mark, last);
+        if (over < 0)
+            fail(times[last], "burst", "a count over DMAX", "none");
+        else if (!whole(frames[over] + 1))
+            fail(times[last], "burst", "a whole frame after the one over DMAX", "none");
+        else
+            expect_rise(over, frame_last[frames[over] + 1], last, "the end of the first frame after the one over DMAX");
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
