@@ -74,10 +74,11 @@ First review of the plan
    * - R9
      - After a downward step READY stays high while VOUT is up to 4 V above its target.
      - major
-     - READY falls as soon as a frame's count exceeds DMAX or EN falls, and rises after two frames with 1 to DMAX
-       enabled cycles (``rtl/sprig_ready.sv``).
-     - ``ready_bench``: the downward step, EN low for three frames, 32 of 32 enabled cycles and DMAX changed at a
-       frame boundary (``tb/sprig_ready_tb.sv``); the planted fault ``tests/faults/late_idle_stop.patch``.
+     - READY falls as soon as a frame's count exceeds DMAX or EN falls, and rises at the end of a frame of 32
+       cycles with 1 to DMAX enabled cycles (``rtl/sprig_ready.sv``).
+     - ``ready_bench``: the downward step, EN low for three frames, 32 of 32 enabled cycles, DMAX changed at a
+       frame boundary, and directed PEN that bounds the rise by 32 cycles after EN's release and after a frame over
+       DMAX (``tb/sprig_ready_tb.sv``); the planted fault ``tests/faults/late_idle_stop.patch``.
    * - R10
      - VIN above about 0.92 V, or an open divider, drives the top node past 10.5 V, and nothing on the die can
        stop it without a voltage reference.
@@ -117,9 +118,9 @@ Second review of the plan
      - After VIN steps from 0.9 to 0.5 V READY stays high for four empty frames while VOUT is up to 4 V above the
        new set point.
      - major
-     - READY and its frame history also clear after 16 consecutive cycles with PEN low.
-     - ``ready_bench`` (the downward step from 9 to 5 V checks the fall at the 16th idle cycle and the rise only
-       after two good frames at 5 V); ``tests/faults/late_idle_stop.patch`` must fail it.
+     - READY also falls after 16 consecutive cycles with PEN low, and the frame in progress cannot set it.
+     - ``ready_bench`` (the downward step from 9 to 5 V checks the fall at the 16th idle cycle and the rise at the
+       end of the first good frame at 5 V); ``tests/faults/late_idle_stop.patch`` must fail it.
    * - S3
      - The +/-50 mV integral limit had no circuit.
      - blocker
@@ -267,3 +268,21 @@ Review of the first cut
      - major
      - The start-up figures apply the same final-window check as the other benches.
      - ``tests/test_post.py`` (a start-up still rising in its final window fails).
+
+Found in the built circuit
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - READY needed two good frames in a row, 64 cycles of good duty against the specification's 32.
+     - major
+     - READY rises at the end of the first good frame.
+     - ``ready_bench``, directed start and burst cases.

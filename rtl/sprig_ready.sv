@@ -17,7 +17,6 @@ module sprig_ready (
     logic [5:0] count;
     logic [4:0] idle;
     logic [4:0] bound;
-    logic [1:0] good;
     logic       spoiled;
 
     logic [5:0] count_next;
@@ -36,14 +35,13 @@ module sprig_ready (
     assign last = cycle == 5'(FRAME - 1);
     assign frame_good = !spoiled && !over && !stopped && count_next != 6'd0;
 
-    // frame count, idle run and the history of good frames
+    // frame count and idle run; READY rises at the end of a frame with 1 to DMAX enabled cycles and no idle stop
     always_ff @(negedge clk or negedge en)
         if (!en) begin
             cycle <= '0;
             count <= '0;
             idle <= '0;
             bound <= '0;
-            good <= '0;
             spoiled <= 1'b1;
             ready <= 1'b0;
         end else if (!run) begin
@@ -51,25 +49,17 @@ module sprig_ready (
             count <= '0;
             idle <= '0;
             bound <= dmax;
-            good <= '0;
             spoiled <= 1'b0;
             ready <= 1'b0;
         end else begin
             idle <= idle_next;
-            if (over || stopped) begin
-                ready <= 1'b0;
-                good <= '0;
-            end
+            if (over || stopped) ready <= 1'b0;
             if (last) begin
                 cycle <= '0;
                 count <= '0;
                 bound <= dmax;
                 spoiled <= 1'b0;
-                if (frame_good) begin
-                    good <= good == 2'd2 ? good : good + 2'd1;
-                    ready <= ready || good != 2'd0;
-                end else
-                    good <= '0;
+                if (frame_good) ready <= 1'b1;
             end else begin
                 cycle <= cycle + 5'd1;
                 count <= count_next;

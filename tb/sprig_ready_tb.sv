@@ -54,7 +54,7 @@ module sprig_ready_tb;
 
     // rule reference, updated at every falling edge of CLK
     integer sample = -1;
-    integer released = 0, slot = 0, count = 0, idle = 0, bound = 0, good = 0;
+    integer released = 0, slot = 0, count = 0, idle = 0, bound = 0;
     logic spoiled = 1'b0, expected = 1'b0;
 
     always @(negedge en) begin
@@ -91,7 +91,6 @@ module sprig_ready_tb;
                 slot = 0;
                 count = 0;
                 idle = 0;
-                good = 0;
                 spoiled = 1'b0;
                 bound = dmax;
                 expected = 1'b0;
@@ -109,7 +108,6 @@ module sprig_ready_tb;
                 idle = pen ? 0 : idle + 1;
                 if (count > bound || idle >= IDLE) begin
                     expected = 1'b0;
-                    good = 0;
                     spoiled = 1'b1;
                 end
 
@@ -118,11 +116,7 @@ module sprig_ready_tb;
                 runs[sample] = run;
 
                 if (slot == FRAME - 1) begin
-                    if (!spoiled && count > 0) begin
-                        good++;
-                        if (good >= 2) expected = 1'b1;
-                    end else
-                        good = 0;
+                    if (!spoiled && count > 0) expected = 1'b1;
                     frame_last[frame] = sample;
                     slot = 0;
                     count = 0;
@@ -153,10 +147,10 @@ module sprig_ready_tb;
         return 1'b1;
     endfunction
 
-    // last sample of the first pair of good frames from frame f on, -1 if none
-    function automatic integer pair_end(input integer f);
-        for (int g = f + 1; g <= frame; g++)
-            if (good_frame(g - 1) && good_frame(g)) return frame_last[g];
+    // last sample of the first good frame from frame f on, -1 if none
+    function automatic integer good_end(input integer f);
+        for (int g = f; g <= frame; g++)
+            if (good_frame(g)) return frame_last[g];
         return -1;
     endfunction
 
@@ -225,8 +219,8 @@ module sprig_ready_tb;
         mark = sample + 1;
         cycles(HOLD * FRAME);
         last = sample;
-        rise = pair_end(first_frame(mark, last));
-        expect_rise(mark, rise, last, "the second good frame after start-up");
+        rise = good_end(first_frame(mark, last));
+        expect_rise(mark, rise, last, "the first good frame after start-up");
 
         // VIN from 0.9 to 0.5 V: the pump idles
         name = "downward step";
@@ -249,7 +243,7 @@ module sprig_ready_tb;
             if (resume < 0)
                 fail(times[last], "regulation at 5 V", "PEN high again", "none");
             else
-                expect_rise(stop, pair_end(frames[resume]), last, "the second good frame after the idle run");
+                expect_rise(stop, good_end(frames[resume]), last, "the first good frame after the idle run");
         end
 
         // EN low for three frames at 5 V
@@ -262,7 +256,7 @@ module sprig_ready_tb;
         #(3 * FRAME * PERIOD - 1) en = 1'b1;
         cycles(HOLD * FRAME);
         last = sample;
-        expect_rise(mark, pair_end(first_frame(mark, last)), last, "the second good frame after EN rises");
+        expect_rise(mark, good_end(first_frame(mark, last)), last, "the first good frame after EN rises");
 
         // VIN from 0.5 to 0.9 V: the pump runs in every cycle
         name = "upward step";
@@ -282,7 +276,7 @@ module sprig_ready_tb;
         else begin
             expect_level(mark, over - 1, 1'b1, "high until the count exceeds DMAX");
             if (full >= 0) expect_level(over, frame_last[full], 1'b0, "low through the frames of 32 of 32");
-            expect_rise(over, pair_end(frames[over]), last, "the second good frame at 9 V");
+            expect_rise(over, good_end(frames[over]), last, "the first good frame at 9 V");
         end
 
         // DMAX lowered at a frame boundary, raised again within a frame
@@ -307,11 +301,11 @@ module sprig_ready_tb;
             fail(times[frame_last[lowered]], "lowered DMAX", "a count over it", "none");
         else begin
             expect_level(frame_first[lowered], over - 1, 1'b1, "high until the count exceeds the lowered DMAX");
-            rise = pair_end(lowered + 1);
-            if (rise != frame_last[lowered + 3])
-                fail(times[last], "rise after the raise", $sformatf("at %0.1f ns", times[frame_last[lowered + 3]]),
+            rise = good_end(lowered + 1);
+            if (rise != frame_last[lowered + 2])
+                fail(times[last], "rise after the raise", $sformatf("at %0.1f ns", times[frame_last[lowered + 2]]),
                      rise < 0 ? string'("none") : $sformatf("at %0.1f ns", times[rise]));
-            expect_rise(over, rise, last, "the second whole frame after the raise");
+            expect_rise(over, rise, last, "the first whole frame after the raise");
         end
 
         // directed PEN, one cycle in three from EN's rise, under DMAX = 12

@@ -39,7 +39,7 @@ beside it, which reads PEN, EN and CLK.
 | TRIM[3:0] | input | 1.8 V | divider tap, code 8 is the nominal 10:1 ratio and each step adds 0.4 % (-3.2 % to +2.8 %) |
 | PEN | output | 1.8 V | the pump enable of each cycle |
 | DMAX[4:0] | input | 1.8 V | READY's duty bound, in enabled cycles out of 32 |
-| READY | output | 1.8 V | rises after two frames of 32 cycles in a row with 1 to DMAX enabled cycles each; falls as soon as a frame's running count exceeds DMAX, at once when EN falls, and after 16 cycles in a row with PEN low, which also clears its frame history |
+| READY | output | 1.8 V | rises at the end of the first frame of 32 cycles that holds 1 to DMAX enabled cycles, at the earliest at the 34th falling edge of CLK after EN rises (EN's release passes two flops); falls as soon as a frame's running count exceeds DMAX, after 16 cycles in a row with PEN low, and at once when EN falls, and a frame in which it falls cannot raise it |
 
 ## Model, READY and its flow
 
@@ -54,7 +54,9 @@ model's figures beside the transistors' (`make model-check`).
 
 READY's registers run on CLK's falling edge, where PEN is stable. Its self-checking testbench (tb/) drives it from
 the model through a settled output, a downward step from 9 to 5 V, EN low for three frames, 32 of 32 enabled
-cycles and DMAX changed at a frame boundary, and a reset test counts unknown outputs after reset in Icarus. flow/
+cycles and DMAX changed at a frame boundary, then drives PEN one cycle in three and in a burst over DMAX, where
+READY must rise within 32 cycles of EN's release and of the next frame's start. A reset test counts unknown
+outputs after reset in Icarus. flow/
 takes READY through the kit's stock OpenROAD flow on sky130hd at a slow and a fast corner with a 5 % derate.
 LVS of READY is not run, because the stock flow's LVS target fails as installed.
 

@@ -558,9 +558,9 @@ more.
   its release reaches the logic through two flops. The worst setup slack at both corners is that bounded clear into
   the spoiled flag, and the worst hold is the release chain (0.12 ns at the fast corner).
 - The slow corner is ss at -40 C and 1.60 V, slower than ss at 100 C for these cells, and the fast one ff at -40 C
-  and 1.95 V, which left less hold slack than ff at 100 C. With the 5 % derate the flow gave setup slacks of 9.31
-  and 9.77 ns, hold slacks of 0.53 and 0.12 ns and no routed violation (`make flow`, 27 registers, 118 cells,
-  about a minute).
+  and 1.95 V, which left less hold slack than ff at 100 C. With the 5 % derate the flow gave setup slacks of 9.34
+  and 9.79 ns, hold slacks of 0.53 and 0.12 ns and no routed violation (`signoff sim signoff/sprig.toml flow`,
+  2026-12-22, 25 registers and 98 cells after synthesis, about three minutes).
 
 ### Output noise
 
