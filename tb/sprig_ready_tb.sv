@@ -190,21 +190,18 @@ module sprig_ready_tb;
         #2;
     endtask
 
-    // after the falling edge that takes the sample before slot s, at the rising edge that starts slot s
-    task automatic before_slot(input integer s);
-        do begin
-            @(negedge clk);
-            #2;
-        end while (slot != s);
-        @(posedge clk);
-    endtask
-
     // after the falling edge that takes the sample before slot s, before the rising edge that starts slot s
     task automatic until_slot(input integer s);
         do begin
             @(negedge clk);
             #2;
         end while (slot != s);
+    endtask
+
+    // at the rising edge that starts slot s
+    task automatic before_slot(input integer s);
+        until_slot(s);
+        @(posedge clk);
     endtask
 
     integer mark, last, rise, stop, resume, over, full, lowered;

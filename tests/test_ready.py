@@ -67,7 +67,8 @@ def test_good_output(case, monkeypatch, capsys):
 
 def test_failures_are_a_figure(case, monkeypatch, capsys):
     lines = ("fail at 26500.0 ns, downward step: cycle check, expected 0, got 1\n"
-             "fail at 26500.0 ns, downward step: low until the first good frame after the idle run, expected 0, got 1\n")
+             "fail at 26500.0 ns, downward step: low until the first good frame after the idle run, "
+             "expected 0, got 1\n")
     tools(case, monkeypatch, GOOD | {"sprig_ready_tb": lines + "cases = 5\nfailures = 2\n" + FINISH})
     ready.main([])
     out = capsys.readouterr().out.splitlines()
