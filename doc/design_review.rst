@@ -286,3 +286,9 @@ Found in the built circuit
      - major
      - READY rises at the end of the first good frame.
      - ``ready_bench``, directed start and burst cases.
+   * - D2
+     - The documents overstated three figures. A sample beyond the top trim code fails at 5 V, a start without DC
+       load settles high, and other ripple windows read more.
+     - major
+     - The documents say so.
+     - No run.

@@ -294,7 +294,8 @@ def text(run, table, values, noise, plots, pending, step):
         "",
         "The sign-off corners are tt (27 C, 1.8 and 3.3 V), ss_cold (-30 C, 1.62 and 3.0 V, resistors and capacitors",
         "low) and ff_hot (100 C, 1.98 and 3.6 V, resistors and capacitors high). The set point is trimmed once, at",
-        "7 V and 27 C, with TRIM[3:0].",
+        "7 V and 27 C, with TRIM[3:0]. The set point holds with the 10 uA DC load. Started with no DC load, the output",
+        "settles well above its set point, outside the +/-100 mV of the set-point rows.",
         "",
         "## Electrical characteristics",
         "",
@@ -308,6 +309,9 @@ def text(run, table, values, noise, plots, pending, step):
         "Stretch rows gate nothing and are printed as they stand: " + ", ".join(
             f"{row['name']} ({row['Worst']} {row['Unit']}, {row['Status'].replace(' (stretch)', '')})" if row["Worst"]
             else f"{row['name']} (not measured)" for row in stretch) + ".",
+        "",
+        "The ripple figure is the peak-to-peak in the last 2 us of one run. The limit cycle does not repeat, so other",
+        "windows of the same run read more, and where a ripple row is met, it is met in that window only.",
         "",
         "Rows not met or not measured in the run: " + (", ".join(open_rows) if open_rows else "none") + ". Their figures",
         "and reasons are in the pending list of the design (`signoff/pending`), summarised at the end.",
@@ -401,7 +405,9 @@ def main(argv):
             plots.append(("datasheet_setpoint.png", f"Set point after trim, from {made} (5 us runs at a 0.25 ns step "
                                                      f"cap, {EXTRACTED}), because {run} measured no trimmed set "
                                                      "point. Open markers come from runs that failed the settled "
-                                                     "check, so no row takes them."))
+                                                     "check, so no row takes them. The set-point rows fail at 5 V at "
+                                                     "ss_cold on a mismatch sample whose error at 7 V needs more than "
+                                                     "the top trim code, which is not among these samples."))
         else:
             plots.append(("", f"The set point after trim is not drawn, because {run} measured no trimmed set point."))
         plots.append(("sprig_core_layout.png", "The drawn core, sprig_core (make layout)."))

@@ -33,7 +33,7 @@ beside it, which reads PEN, EN and CLK.
 | VDDP | supply | 3.3 V | pump and its clock drivers, on its own pin so that quiescent current excludes them |
 | VSS | ground | 0 V | the one ground and substrate |
 | VIN | input | 0.5 to 0.9 V | set point, VOUT = 10 VIN |
-| VOUT | output | 5 to 9 V | regulated output, 20 pF and 10 uA of load |
+| VOUT | output | 5 to 9 V | regulated output, 20 pF and 10 uA of load. The set point holds with the 10 uA DC load. Started with no DC load, the output settles well above its set point, outside the +/-100 mV of the set-point rows |
 | CLK | input | 1.8 V, 20 MHz | clock |
 | EN | input | 1.8 V | low holds PEN low, resets the integrator and READY, and turns the bias off |
 | TRIM[3:0] | input | 1.8 V | divider tap, code 8 is the nominal 10:1 ratio and each step adds 0.4 % (-3.2 % to +2.8 %) |
@@ -78,7 +78,7 @@ plots, built by `make datasheet` from that run.
 | start-up settling from EN (function) | 20 us | not printed at ff_hot (final window unsettled) | all | transistors | not measured |
 | pumping in every decision from RUN to 0.5 V below the set point (project row) | 100 % | not printed at ff_hot | all | transistors | not measured |
 | quiescent current, VDD and VDDIO | 400 uA | 213.7 uA | tt | transistors | met |
-| ripple at 8 V | 300 mV | 133.0 mV (73.9 tt); the 150 mV stretch row is met too | ff_hot | transistors | met |
+| ripple at 8 V | 300 mV | 133.0 mV, the peak-to-peak in the last 2 us of one run; the limit cycle does not repeat, so other windows of the same run read more, and the 150 mV stretch row is met in that window only | ff_hot | transistors | met |
 | program step 0.78 to 0.80 V | 3 us | not printed: the first run of each corner fails the settled check | all | transistors | not measured |
 | model's program-step settling against the transistors' (model_agreement) | 20 % | not printed, as the transistors' mean has no figure | all | model and transistors | not measured |
 | full-scale step 0.5 to 0.9 V within 100 mV of 9 V (fullscale_model) | 30 us | 8.23 us (3.08 to 8.23 us, peak 9.11 to 9.32 V) | ss_cold | model | met |
@@ -117,7 +117,7 @@ microsecond counts 1.4, over the 280 of the budget.
 
 | item | state |
 |---|---|
-| setpoint_5v, setpoint_7v, setpoint_9v, trips_trim | not measured: the 2.4 us trim runs fail the settled check; `make trim-long` gave trimmed errors of -61.7 to +63.6 mV |
+| setpoint_5v, setpoint_7v, setpoint_9v, trips_trim | not measured: the 2.4 us trim runs fail the settled check; `make trim-long` gave trimmed errors of -61.7 to +63.6 mV over its samples, but the row fails at 5 V at ss_cold on a mismatch sample whose error at 7 V needs more than the top trim code |
 | program_step, trips_step | not measured: a step run at each corner fails the settled check; `make step-long` gave worst settling of 0.98, 1.78 and 0.43 us |
 | model_agreement | not measured, as the transistors' mean of four instants has no figure; against `make step-long` the model's means differ by 58, 19.9 and 59 % |
 | function, startup_pumping | not measured at ff_hot, where the start-up run's final window fails the settled check |

@@ -53,7 +53,8 @@ no feedback and the pump runs to its open-circuit voltage, which exceeds every d
 
 The sign-off corners are tt (27 C, 1.8 and 3.3 V), ss_cold (-30 C, 1.62 and 3.0 V, resistors and capacitors
 low) and ff_hot (100 C, 1.98 and 3.6 V, resistors and capacitors high). The set point is trimmed once, at
-7 V and 27 C, with TRIM[3:0].
+7 V and 27 C, with TRIM[3:0]. The set point holds with the 10 uA DC load. Started with no DC load, the output
+settles well above its set point, outside the +/-100 mV of the set-point rows.
 
 ## Electrical characteristics
 
@@ -99,6 +100,9 @@ every block but the drawn core, which is simulated as its extracted layout.
 
 Stretch rows gate nothing and are printed as they stand: setpoint_5v_stretch (not measured), setpoint_7v_stretch (not measured), setpoint_9v_stretch (not measured), ripple_stretch (133.03 mV, met on the schematic).
 
+The ripple figure is the peak-to-peak in the last 2 us of one run. The limit cycle does not repeat, so other
+windows of the same run read more, and where a ripple row is met, it is met in that window only.
+
 Rows not met or not measured in the run: setpoint_5v, setpoint_7v, setpoint_9v, program_step, model_agreement, function, stress, trips_step, trips_trim, startup_pumping. Their figures
 and reasons are in the pending list of the design (`signoff/pending`), summarised at the end.
 
@@ -137,14 +141,15 @@ noise are not in this estimate.
 ## READY
 
 READY is synthesised logic (`rtl/sprig_ready.sv`) on CLK's falling edge. It counts enabled cycles of PEN in
-frames of 32 cycles. It is asserted after two frames in a row that each hold 1 to DMAX enabled cycles, and it
-is deasserted as soon as a frame's running count exceeds DMAX, at once when EN falls, and after 16 cycles in a
-row with PEN low, which also clears its frame history. DMAX is taken at each frame's start. After a program
+frames of 32 cycles. It is asserted at the end of the first frame that holds 1 to DMAX enabled cycles, at the
+earliest at the 34th falling edge of CLK after EN rises, since EN's release passes two flops. It is deasserted
+as soon as a frame's running count exceeds DMAX, after 16 cycles in a row with PEN low, and at once when EN
+falls, and a frame in which it falls cannot assert it. DMAX is taken at each frame's start. After a program
 step of 0.2 V the pump's duty can stay under DMAX at corners where the pump is strong, so READY can stay
-asserted while the output moves to its new set point. A downward step leaves the pump idle, and READY falls
-16 cycles later. READY's testbench (model and RTL), reset test and slow and fast timing after routing with
-the kit's stock OpenROAD flow are the ready_* rows above. LVS of READY is not run, because the stock flow's
-LVS target fails as installed.
+asserted while the output moves to its new set point. A downward step leaves the pump idle, and READY falls 16
+cycles later. READY's testbench (model and RTL), reset test and slow and fast timing after routing with the
+kit's stock OpenROAD flow are the ready_* rows above. LVS of READY is not run, because the stock flow's LVS
+target fails as installed.
 
 ## Curves
 
@@ -160,9 +165,9 @@ Ripple at 8 V at the three corners (the signoff run of commit 4238e4b on 2026-12
 
 Program step at tt, transistors and model, at the first of the four instants (the signoff run of commit 4238e4b on 2026-12-21, transistors, core extracted; the model with its parameters from the same bench's block runs). Where a run fails the settled check, as in this run, the program_step row takes no figure from it.
 
-![Set point after trim, from make trim-long on commit 4238e4b on 2026-12-21 (5 us runs at a 0.25 ns step cap, transistors, core extracted), because the signoff run of commit 4238e4b on 2026-12-21 measured no trimmed set point. Open markers come from runs that failed the settled check, so no row takes them.](datasheet_setpoint.png)
+![Set point after trim, from make trim-long on commit 4238e4b on 2026-12-21 (5 us runs at a 0.25 ns step cap, transistors, core extracted), because the signoff run of commit 4238e4b on 2026-12-21 measured no trimmed set point. Open markers come from runs that failed the settled check, so no row takes them. The set-point rows fail at 5 V at ss_cold on a mismatch sample whose error at 7 V needs more than the top trim code, which is not among these samples.](datasheet_setpoint.png)
 
-Set point after trim, from make trim-long on commit 4238e4b on 2026-12-21 (5 us runs at a 0.25 ns step cap, transistors, core extracted), because the signoff run of commit 4238e4b on 2026-12-21 measured no trimmed set point. Open markers come from runs that failed the settled check, so no row takes them.
+Set point after trim, from make trim-long on commit 4238e4b on 2026-12-21 (5 us runs at a 0.25 ns step cap, transistors, core extracted), because the signoff run of commit 4238e4b on 2026-12-21 measured no trimmed set point. Open markers come from runs that failed the settled check, so no row takes them. The set-point rows fail at 5 V at ss_cold on a mismatch sample whose error at 7 V needs more than the top trim code, which is not among these samples.
 
 ![The drawn core, sprig_core (make layout).](sprig_core_layout.png)
 
@@ -173,7 +178,7 @@ The drawn core, sprig_core (make layout).
 The design's pending list (`signoff/pending`) when this page was built:
 
 ```
-sprig:spec:setpoint_5v  not measured: every sample's 2.4 us trim run at 7 V (1 ns step cap) fails the settled check, as the limit cycle's gap pattern does not repeat within 1.25 us and no windows that fit keep the partial-period error under 2 mV (least 3.3 to 11.9 mV), so the checks at 5, 7 and 9 V are not simulated; the unsettled untrimmed errors were -159.0 to +127.4 mV (extracted core). make trim-long (5 us runs at 0.25 ns, every run simulated, doc/design_notes.md, long runs) gave trimmed errors of -61.7 to +63.6 mV over all twelve samples, within +/-100 mV, with all four runs settled in only two of them; three loop gains were tried (doc/design_notes.md, limit cycle)
+sprig:spec:setpoint_5v  not measured: every sample's 2.4 us trim run at 7 V (1 ns step cap) fails the settled check, as the limit cycle's gap pattern does not repeat within 1.25 us and no windows that fit keep the partial-period error under 2 mV (least 3.3 to 11.9 mV), so the checks at 5, 7 and 9 V are not simulated; the unsettled untrimmed errors were -159.0 to +127.4 mV (extracted core). make trim-long (5 us runs at 0.25 ns, every run simulated, doc/design_notes.md, long runs) gave trimmed errors of -61.7 to +63.6 mV over all twelve samples, within +/-100 mV, with all four runs settled in only two of them, but the row fails at 5 V at ss_cold on a mismatch sample whose error at 7 V needs more than the top trim code; three loop gains were tried (doc/design_notes.md, limit cycle)
 sprig:spec:setpoint_7v  not measured, as for setpoint_5v
 sprig:spec:setpoint_9v  not measured, as for setpoint_5v
 sprig:spec:trips_trim  not measured, as the trim runs fail the settled check (see setpoint_5v); the 2.4 us runs counted 0 limit trips, and make trim-long counted one trip in the four runs of ss_cold sample 3

@@ -397,9 +397,10 @@ runs, and the runs that failed the settled check):
 
 `make trim-long` on commit 4238e4b (2026-12-21, with the trim decks at one ngspice thread) gave the same figures,
 sample by sample, and the same two samples settled in all four runs; the datasheet's set-point plot is drawn from
-it. Every trimmed error lies within the +/-100 mV rows, from -61.7 to +63.6 mV, and the +/-50 mV stretch rows are missed
-at 9 V in four samples, at 5 V in one sample each at ss_cold and ff_hot, and at 7 V in one at ss_cold, where the
-drift from 27 C adds to the offset left after a ratio trim.
+it. Every trimmed error of these samples lies within the +/-100 mV rows, from -61.7 to +63.6 mV, but the row fails
+at 5 V at ss_cold on a mismatch sample whose error at 7 V needs more than the top trim code. The +/-50 mV stretch
+rows are missed at 9 V in four samples, at 5 V in one sample each at ss_cold and ff_hot, and at 7 V in one at
+ss_cold, where the drift from 27 C adds to the offset left after a ratio trim.
 Only two samples (ss_cold 4 and ff_hot 4) had all four runs settled, so the rows stay unmeasured. The one limit trip
 (ss_cold sample 3) came in an unsettled run; the state sits 26 mV from the upper limit at ss_cold without mismatch
 (Integrator, OTA and comparator), and this sample's offsets take more of that. The long runs cost about 55 CPU
